@@ -8,7 +8,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import MeasureError, data, expfit
+from . import MeasureError, data, expfit, loop, noise, settle, sinefit
 
 
 def expo(arguments):
@@ -17,16 +17,68 @@ def expo(arguments):
     return {"fit_error_pct": error, "slope_per_v": slope, "step_db_per_mv": 20 * slope / math.log(10) / 1000}
 
 
-COMMANDS = {"expo": expo}
+def tone(arguments):
+    times, source, _, output = data.columns(arguments.file, 4)
+    return {arguments.name: sinefit.gain_db(times, output, source, arguments.frequency, arguments.periods)}
+
+
+def spectrum(arguments):
+    frequencies, density = data.columns(arguments.file, 2)
+    return {arguments.name: 1e6 * noise.integrated_rms(frequencies, density, arguments.low, arguments.high)}
+
+
+def margin(arguments):
+    if len(arguments.files) % 2:
+        raise MeasureError("loop takes the voltage run and the current run of each break point, in pairs")
+    margins = []
+    for voltage_file, current_file in zip(arguments.files[::2], arguments.files[1::2]):
+        frequencies, ret_re, ret_im, _, fwd_re, fwd_im = data.columns(voltage_file, 6)
+        current_frequencies, cur_re, cur_im = data.columns(current_file, 3)
+        if current_frequencies != frequencies:
+            raise MeasureError(f"{voltage_file} and {current_file} are not at the same frequencies")
+        gain = loop.double_injection([complex(a, b) for a, b in zip(ret_re, ret_im)],
+                                     [complex(a, b) for a, b in zip(fwd_re, fwd_im)],
+                                     [complex(a, b) for a, b in zip(cur_re, cur_im)])
+        margins.append(loop.phase_margin(frequencies, gain))
+    return {arguments.name: loop.worst(margins)}
+
+
+def settling(arguments):
+    times, values = data.columns(arguments.file, 2)
+    return {arguments.name: 1e6 * settle.settling_time(times, values, arguments.start, arguments.band)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure", description=__doc__)
-    parser.add_argument("command", choices=sorted(COMMANDS))
-    parser.add_argument("file", type=Path)
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("expo", help="exponential fit of I0 against VD")
+    command.add_argument("file", type=Path)
+    command.set_defaults(run=expo)
+    command = commands.add_parser("tone", help="gain of a tone, columns: time source time output")
+    command.add_argument("file", type=Path)
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--periods", type=int)
+    command.add_argument("--name", default="gain_db")
+    command.set_defaults(run=tone)
+    command = commands.add_parser("noise", help="integrated noise, columns: frequency density")
+    command.add_argument("file", type=Path)
+    command.add_argument("--low", type=float, default=1.0)
+    command.add_argument("--high", type=float, default=1e3)
+    command.add_argument("--name", default="vn_uvrms")
+    command.set_defaults(run=spectrum)
+    command = commands.add_parser("loop", help="worst phase margin over break points, voltage and current runs in pairs")
+    command.add_argument("files", type=Path, nargs="+")
+    command.add_argument("--name", required=True)
+    command.set_defaults(run=margin)
+    command = commands.add_parser("settle", help="settling time in us, columns: time value")
+    command.add_argument("file", type=Path)
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--band", type=float, required=True)
+    command.add_argument("--name", default="settle_us")
+    command.set_defaults(run=settling)
     arguments = parser.parse_args(argv)
     try:
-        figures = COMMANDS[arguments.command](arguments)
+        figures = arguments.run(arguments)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

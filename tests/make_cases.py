@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# make_cases.py -- writes the measurement test inputs
+# ==============================================================================
+"""Writes the signals with known answers in tests/cases/ that test_measure.py reads."""
+
+import cmath
+import math
+from pathlib import Path
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write(name, rows):
+    (CASES / name).write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
+
+
+def tone():
+    # 100 Hz, 10 uV in and 6.31 mV out (56 dB), uneven steps, 3.3 periods, offsets and drift on both.
+    rows, time = [], 0.0
+    for step in range(4000):
+        time += 8.25e-6 * (1 + 0.6 * math.sin(0.37 * step))
+        angle = 2 * math.pi * 100 * time
+        source = 0.9 + 10e-6 * math.sin(angle)
+        output = 0.2 + 1e-3 * time + 10e-6 * 10 ** (56 / 20) * math.sin(angle + 0.3)
+        rows.append((time, source, time, output))
+    write("tone_56db.txt", rows)
+    write("tone_short.txt", [row for row in rows if row[0] < 6e-3])
+
+
+def spectra():
+    frequencies = [10 ** (k / 20) for k in range(-20, 81)]
+    write("noise_white.txt", [(f, 100e-9) for f in frequencies])
+    write("noise_flicker.txt", [(f, math.sqrt(1e-12 / f)) for f in frequencies])
+    write("noise_narrow.txt", [(f, 100e-9) for f in frequencies if f >= 2])
+
+
+def loops():
+    # Unilateral loop: a transconductor gm, output admittance Yo, input admittance Yin, break at its input.
+    frequencies = [10 ** (k / 20) for k in range(0, 161)]
+
+    def runs(name, gm, output, load):
+        voltage, current = [], []
+        for frequency in frequencies:
+            s = 2j * math.pi * frequency
+            yo, yin, g = output(s), load(s), gm(s)
+            v_return = -(g + yin) / (yo + g + yin)
+            v_forward = v_return + 1
+            node = 1 / (yo + g + yin)
+            voltage.append((frequency, v_return.real, v_return.imag, frequency, v_forward.real, v_forward.imag))
+            current.append((frequency, (yin * node).real, (yin * node).imag))
+        write(f"loop_{name}_v.txt", voltage)
+        write(f"loop_{name}_i.txt", current)
+
+    # One pole at 1 kHz and gm/(Yo+Yin) = 100 at DC: margin 90.57 degrees.
+    runs("onepole", lambda s: 1e-6, lambda s: 9e-9 + s * 9e-9 / (2 * math.pi * 1e3), lambda s: 1e-9 + s * 1e-9 / (2 * math.pi * 1e3))
+    # Three equal poles at 1 kHz with DC loop gain 2 sqrt(2): crossing at 1 kHz, margin exactly 45 degrees.
+    cube = lambda s: (1 + s / (2 * math.pi * 1e3)) ** 3
+    runs("threepole", lambda s: 2 * math.sqrt(2) * 1e-9 / cube(s) * (1 + s / (2 * math.pi * 1e3)), lambda s: 0.5e-9 * (1 + s / (2 * math.pi * 1e3)), lambda s: 0.5e-9 * (1 + s / (2 * math.pi * 1e3)))
+
+
+def settling():
+    rows = [(k * 1e-8, 1 - math.exp(-(k * 1e-8 - 2e-6) / 1e-6) if k * 1e-8 > 2e-6 else 0.0) for k in range(3001)]
+    write("settle_exp.txt", rows)
+    write("settle_short.txt", rows[:500])
+
+
+if __name__ == "__main__":
+    tone()
+    spectra()
+    loops()
+    settling()

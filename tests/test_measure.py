@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_measure.py -- tone, noise, loop and settling figures
+# ==============================================================================
+import math
+import unittest
+from pathlib import Path
+
+from measure import MeasureError, data, loop, noise, settle, sinefit
+from measure.__main__ import main
+
+CASES = Path(__file__).parent / "cases"
+
+
+def read(name, count):
+    return data.columns(CASES / name, count)
+
+
+class Tone(unittest.TestCase):
+    def test_gain_and_sign(self):
+        times, source, _, output = read("tone_56db.txt", 4)
+        self.assertAlmostEqual(sinefit.gain_db(times, output, source, 100), 56.0, delta=0.005)
+        self.assertAlmostEqual(sinefit.gain_db(times, source, output, 100), -56.0, delta=0.005)
+
+    def test_amplitude_and_phase(self):
+        times, source, _, output = read("tone_56db.txt", 4)
+        amplitude, phase = sinefit.fundamental(times, output, 100)
+        self.assertAlmostEqual(amplitude / (10e-6 * 10 ** 2.8), 1.0, delta=1e-4)
+        self.assertAlmostEqual(phase, 0.3, delta=1e-3)
+
+    def test_wrong_frequency_misses(self):
+        times, source, _, output = read("tone_56db.txt", 4)
+        amplitude, _ = sinefit.fundamental(times, output, 200)
+        self.assertLess(amplitude, 0.05 * 10e-6 * 10 ** 2.8)
+
+    def test_short_record(self):
+        times, source, _, output = read("tone_short.txt", 4)
+        with self.assertRaises(MeasureError):
+            sinefit.gain_db(times, output, source, 100)
+        with self.assertRaises(MeasureError):
+            sinefit.gain_db(*read("tone_56db.txt", 4)[:2], read("tone_56db.txt", 4)[3], 100, periods=4)
+
+
+class Noise(unittest.TestCase):
+    def test_white(self):
+        frequencies, density = read("noise_white.txt", 2)
+        self.assertAlmostEqual(noise.integrated_rms(frequencies, density), 100e-9 * math.sqrt(999), delta=1e-12)
+
+    def test_flicker(self):
+        frequencies, density = read("noise_flicker.txt", 2)
+        self.assertAlmostEqual(noise.integrated_rms(frequencies, density), math.sqrt(1e-12 * math.log(1000)), delta=1e-12)
+
+    def test_band_not_covered(self):
+        with self.assertRaises(MeasureError):
+            noise.integrated_rms(*read("noise_narrow.txt", 2))
+
+    def test_negative_density(self):
+        frequencies, density = read("noise_white.txt", 2)
+        with self.assertRaises(MeasureError):
+            noise.integrated_rms(frequencies, [-value for value in density])
+
+    def test_command_line_in_microvolts(self):
+        self.assertEqual(main(["noise", str(CASES / "noise_white.txt")]), 0)
+        self.assertEqual(main(["noise", str(CASES / "noise_narrow.txt")]), 1)
+
+
+class Loop(unittest.TestCase):
+    def gain(self, name):
+        frequencies, ret_re, ret_im, _, fwd_re, fwd_im = read(f"loop_{name}_v.txt", 6)
+        _, cur_re, cur_im = read(f"loop_{name}_i.txt", 3)
+        return frequencies, loop.double_injection([complex(a, b) for a, b in zip(ret_re, ret_im)],
+                                                  [complex(a, b) for a, b in zip(fwd_re, fwd_im)],
+                                                  [complex(a, b) for a, b in zip(cur_re, cur_im)])
+
+    def test_recovers_loop_gain(self):
+        frequencies, gain = self.gain("onepole")
+        self.assertAlmostEqual(abs(gain[0]), 100 / abs(1 + 1j * frequencies[0] / 1e3), delta=1e-6)
+
+    def test_one_pole(self):
+        frequencies, gain = self.gain("onepole")
+        self.assertAlmostEqual(loop.phase_margin(frequencies, gain), 180 - math.degrees(math.atan(math.sqrt(100 ** 2 - 1))), delta=0.1)
+        self.assertAlmostEqual(loop.unity_frequency(frequencies, gain), 1e3 * math.sqrt(100 ** 2 - 1), delta=50)
+
+    def test_three_poles(self):
+        frequencies, gain = self.gain("threepole")
+        self.assertAlmostEqual(loop.phase_margin(frequencies, gain), 45.0, delta=0.5)
+
+    def test_reversed_probe(self):
+        frequencies, gain = self.gain("onepole")
+        with self.assertRaises(MeasureError):
+            loop.phase_margin(frequencies, [-value for value in gain])
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(loop.worst([62.0, 48.0]), 48.0)
+        self.assertEqual(loop.worst([48.0, 62.0]), 48.0)
+        with self.assertRaises(MeasureError):
+            loop.worst([])
+
+    def test_command_line(self):
+        files = [str(CASES / name) for name in ("loop_onepole_v.txt", "loop_onepole_i.txt", "loop_threepole_v.txt", "loop_threepole_i.txt")]
+        self.assertEqual(main(["loop", "--name", "pm_deg", *files]), 0)
+        self.assertEqual(main(["loop", "--name", "pm_deg", *files[:3]]), 1)
+
+
+class Settling(unittest.TestCase):
+    def test_one_percent(self):
+        times, values = read("settle_exp.txt", 2)
+        self.assertAlmostEqual(settle.settling_time(times, values, 2e-6, 0.01), 1e-6 * math.log(100), delta=2e-8)
+        self.assertAlmostEqual(settle.settling_time(times, values, 1e-6, 0.01), 1e-6 * (1 + math.log(100)), delta=2e-8)
+
+    def test_not_settled(self):
+        with self.assertRaises(MeasureError):
+            settle.settling_time(*read("settle_short.txt", 2), 2e-6, 0.001)
+
+
+if __name__ == "__main__":
+    unittest.main()
