@@ -8,7 +8,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import MeasureError, data, expfit, loop, noise, settle, sinefit
+from . import MeasureError, data, expfit, law, loop, noise, settle, sinefit
 
 
 def expo(arguments):
@@ -44,8 +44,16 @@ def margin(arguments):
 
 
 def settling(arguments):
-    times, values = data.columns(arguments.file, 2)
-    return {arguments.name: 1e6 * settle.settling_time(times, values, arguments.start, arguments.band)}
+    times = [settle.settling_time(*data.columns(path, 2), arguments.start, arguments.band) for path in arguments.files]
+    return {arguments.name: 1e6 * max(times)}
+
+
+def span(arguments):
+    return law.span(arguments.file)
+
+
+def worst(arguments):
+    return {arguments.name: law.worst(arguments.file, arguments.figures, arguments.lowest)}
 
 
 def main(argv=None):
@@ -70,12 +78,23 @@ def main(argv=None):
     command.add_argument("files", type=Path, nargs="+")
     command.add_argument("--name", required=True)
     command.set_defaults(run=margin)
-    command = commands.add_parser("settle", help="settling time in us, columns: time value")
-    command.add_argument("file", type=Path)
+    command = commands.add_parser("settle", help="latest settling time in us over records, columns: time value")
+    command.add_argument("files", type=Path, nargs="+")
     command.add_argument("--start", type=float, required=True)
     command.add_argument("--band", type=float, required=True)
     command.add_argument("--name", default="settle_us")
     command.set_defaults(run=settling)
+    command = commands.add_parser("span", help="span and steps of the gain law, from gain_c00 to gain_c15 of a log")
+    command.add_argument("file", type=Path)
+    command.set_defaults(run=span)
+    command = commands.add_parser("worst", help="lowest or highest of named figures of a log")
+    command.add_argument("file", type=Path)
+    command.add_argument("figures", nargs="+")
+    command.add_argument("--name", required=True)
+    side = command.add_mutually_exclusive_group(required=True)
+    side.add_argument("--lowest", action="store_true")
+    side.add_argument("--highest", action="store_true")
+    command.set_defaults(run=worst)
     arguments = parser.parse_args(argv)
     try:
         figures = arguments.run(arguments)

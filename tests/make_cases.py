@@ -35,6 +35,25 @@ def spectra():
     write("noise_narrow.txt", [(f, 100e-9) for f in frequencies if f >= 2])
 
 
+def laws():
+    # Gain law of 2 dB steps with a 1.1 dB step at code 3 to 4 and a 2.9 dB step at 14 to 15. An early
+    # gain_c00 line is overwritten, as ngspice's later lines are. The same law reversed, with one code
+    # missing, and with one value garbled.
+    steps = [2, 2, 2, 1.1, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2.9]
+    gains = [40.0]
+    for step in steps:
+        gains.append(gains[-1] + step)
+    lines = ["LINEXA span test log", "gain_c00 = 99"] + [f"gain_c{code:02d} = {gain:.6f}" for code, gain in enumerate(gains)]
+    lines.append("offset_c15_mv = 0.5")
+    text = lambda rows: "\n".join(rows) + "\n"
+    (CASES / "span_law.txt").write_text(text(lines))
+    (CASES / "span_reversed.txt").write_text(text([f"gain_c{code:02d} = {gain:.6f}" for code, gain in zip(range(15, -1, -1), gains)]))
+    (CASES / "span_missing.txt").write_text(text([line for line in lines if not line.startswith("gain_c07")]))
+    (CASES / "span_garbled.txt").write_text(text(["gain_c07 = nan" if line.startswith("gain_c07") else line for line in lines]))
+    (CASES / "psrr_codes.txt").write_text("psrr_c00 = 71.5\npsrr_c08 = 52.25\npsrr_c15 = 60.0\n")
+    (CASES / "psrr_codes_reversed.txt").write_text("psrr_c00 = 60.0\npsrr_c08 = 71.5\npsrr_c15 = 52.25\n")
+
+
 def loops():
     # Unilateral loop: a transconductor gm, output admittance Yo, input admittance Yin, break at its input.
     frequencies = [10 ** (k / 20) for k in range(0, 161)]
@@ -63,6 +82,7 @@ def settling():
     rows = [(k * 1e-8, 1 - math.exp(-(k * 1e-8 - 2e-6) / 1e-6) if k * 1e-8 > 2e-6 else 0.0) for k in range(3001)]
     write("settle_exp.txt", rows)
     write("settle_short.txt", rows[:500])
+    write("settle_slow.txt", [(time, 1 - math.exp(-(time - 2e-6) / 3e-6) if time > 2e-6 else 0.0) for time, _ in rows])
 
 
 if __name__ == "__main__":
@@ -70,3 +90,4 @@ if __name__ == "__main__":
     spectra()
     loops()
     settling()
+    laws()

@@ -1,11 +1,13 @@
 # ==============================================================================
 # test_measure.py -- tone, noise, loop and settling figures
 # ==============================================================================
+import io
 import math
 import unittest
+import unittest.mock
 from pathlib import Path
 
-from measure import MeasureError, data, loop, noise, settle, sinefit
+from measure import MeasureError, data, law, loop, noise, settle, sinefit
 from measure.__main__ import main
 
 CASES = Path(__file__).parent / "cases"
@@ -114,3 +116,52 @@ class Settling(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Law(unittest.TestCase):
+    def test_span_and_steps(self):
+        figures = law.span(CASES / "span_law.txt")
+        self.assertAlmostEqual(figures["span_db"], 30.0, delta=1e-6)
+        self.assertAlmostEqual(figures["step_min_db"], 1.1, delta=1e-6)
+        self.assertAlmostEqual(figures["step_max_db"], 2.9, delta=1e-6)
+        self.assertAlmostEqual(figures["c08_error_db"], -0.9, delta=1e-6)
+
+    def test_reversed_law(self):
+        figures = law.span(CASES / "span_reversed.txt")
+        self.assertAlmostEqual(figures["span_db"], -30.0, delta=1e-6)
+        self.assertAlmostEqual(figures["step_min_db"], -2.9, delta=1e-6)
+        self.assertAlmostEqual(figures["step_max_db"], -1.1, delta=1e-6)
+
+    def test_missing_and_garbled_code(self):
+        for name in ("span_missing.txt", "span_garbled.txt", "no_such_log.txt"):
+            with self.assertRaises(MeasureError):
+                law.span(CASES / name)
+
+    def test_worst_in_both_orders(self):
+        names = ["psrr_c00", "psrr_c08", "psrr_c15"]
+        for case in ("psrr_codes.txt", "psrr_codes_reversed.txt"):
+            self.assertEqual(law.worst(CASES / case, names, lowest=True), 52.25)
+            self.assertEqual(law.worst(CASES / case, names, lowest=False), 71.5)
+
+    def test_worst_missing_figure(self):
+        with self.assertRaises(MeasureError):
+            law.worst(CASES / "psrr_codes.txt", ["psrr_c00", "psrr_c04"], lowest=True)
+        with self.assertRaises(MeasureError):
+            law.worst(CASES / "psrr_codes.txt", [], lowest=True)
+
+    def test_command_line(self):
+        self.assertEqual(main(["worst", str(CASES / "psrr_codes.txt"), "psrr_c00", "psrr_c08", "--name", "psrr_db", "--lowest"]), 0)
+        self.assertEqual(main(["span", str(CASES / "span_missing.txt")]), 1)
+
+
+class SettleWorst(unittest.TestCase):
+    def test_latest_record_in_both_orders(self):
+        fast, slow = str(CASES / "settle_exp.txt"), str(CASES / "settle_slow.txt")
+        for files in ([fast, slow], [slow, fast]):
+            with self.subTest(files=files), unittest.mock.patch("sys.stdout", new_callable=io.StringIO) as out:
+                self.assertEqual(main(["settle", *files, "--start", "2e-6", "--band", "0.01"]), 0)
+                self.assertAlmostEqual(float(out.getvalue().split("=")[1]), 3 * math.log(100), delta=0.05)
+
+    def test_one_record_missing(self):
+        self.assertEqual(main(["settle", str(CASES / "settle_exp.txt"), str(CASES / "no_such_record.txt"),
+                               "--start", "2e-6", "--band", "0.01"]), 1)
