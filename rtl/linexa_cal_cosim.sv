@@ -7,7 +7,7 @@
 //   din  = {gain_set[3:0], comp, rst_n, clk}
 //   dout = {cal_err, done, settle, cmp_rst, cal, ib_code[5:0], gain_code[3:0]}
 //
-// Verilator starts every signal at 0, so a rst_n that is low from time 0 never
+// Every signal starts at 0 in this simulation, so a rst_n that is low from time 0 never
 // falls and the asynchronous reset branch does not run on its own. The reset
 // state is loaded by the first clock edge with rst_n low, so a bench must
 // clock the logic during reset.
