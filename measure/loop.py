@@ -28,11 +28,15 @@ def double_injection(v_return, v_forward, i_forward, i_injected=1.0):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def phase_margin(frequencies, loop_gain):
+NO_CROSSING_DEG = 180.0
+
+
+def phase_margin(frequencies, loop_gain, below_one=False):
     """Worst phase margin in degrees over every downward unity crossing of |T|.
 
     T is taken as positive at low frequency for negative feedback, so the margin is 180 degrees plus
-    the unwrapped phase at the crossing.
+    the unwrapped phase at the crossing. A loop that is expected to stay below one at some setting
+    (below_one) and does so at every frequency cannot oscillate, and reads NO_CROSSING_DEG.
     """
     frequencies, loop_gain = numpy.asarray(frequencies, float), numpy.asarray(loop_gain, complex)
     if frequencies.shape != loop_gain.shape or frequencies.size < 3:
@@ -40,6 +44,8 @@ def phase_margin(frequencies, loop_gain):
     if numpy.any(numpy.diff(frequencies) <= 0):
         raise MeasureError("frequencies must rise")
     magnitude = numpy.abs(loop_gain)
+    if below_one and numpy.all(magnitude < 1):
+        return NO_CROSSING_DEG
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequencies[0]:g} Hz, so the loop has no unity crossing to judge")
     if abs(numpy.angle(loop_gain[0], deg=True)) > 90:

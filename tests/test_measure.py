@@ -86,6 +86,15 @@ class Loop(unittest.TestCase):
         frequencies, gain = self.gain("threepole")
         self.assertAlmostEqual(loop.phase_margin(frequencies, gain), 45.0, delta=0.5)
 
+    def test_loop_below_one(self):
+        frequencies, gain = self.gain("onepole")
+        small = [value / 200 for value in gain]
+        self.assertEqual(loop.phase_margin(frequencies, small, below_one=True), 180.0)
+        with self.assertRaises(MeasureError):
+            loop.phase_margin(frequencies, small)
+        self.assertAlmostEqual(loop.phase_margin(frequencies, gain, below_one=True),
+                               loop.phase_margin(frequencies, gain), delta=1e-9)
+
     def test_reversed_probe(self):
         frequencies, gain = self.gain("onepole")
         with self.assertRaises(MeasureError):
