@@ -46,9 +46,11 @@ XMPCS2 pcs   nb    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Each side is two instances of W/L 4000 at L = 0.25 um, the width limit of
-* one instance. The short length lowers VSG to 0.61 V at ss_cold, so the tail
-* keeps 0.24 V with the inputs at 0.85 V and 1.7 V, where L = 0.5 um left 0.07 V.
+* Each side is two instances of W = 1000 um at L = 0.35 um, the width limit of
+* one instance. The short length keeps VSG low, so the tail keeps 0.15 V at
+* ss_cold with the inputs at 0.85 V and 1.7 V, where L = 0.5 um left 0.07 V.
+* L = 0.25 um gave more headroom, but its output conductance on the folding
+* nodes held A0 to 77 dB.
 * Tail, 30 units for 3 uA.
 XMT1   tail  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMT2   tail  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -80,10 +82,10 @@ XMT27  tail  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 XMT28  tail  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMT29  tail  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMT30  tail  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMIP1  fn    inp   tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.25 nf=100 ad=146 as=146 pd=1040 ps=1040  $ 500 um2 a side for 1/f noise
-XMIP2  fn    inp   tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.25 nf=100 ad=146 as=146 pd=1040 ps=1040
-XMIN1  fp    inn   tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.25 nf=100 ad=146 as=146 pd=1040 ps=1040
-XMIN2  fp    inn   tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.25 nf=100 ad=146 as=146 pd=1040 ps=1040
+XMIP1  fn    inp   tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.35 nf=100 ad=146 as=146 pd=1040 ps=1040  $ 700 um2 a side for 1/f noise
+XMIP2  fn    inp   tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.35 nf=100 ad=146 as=146 pd=1040 ps=1040
+XMIN1  fp    inn   tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.35 nf=100 ad=146 as=146 pd=1040 ps=1040
+XMIN2  fp    inn   tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.35 nf=100 ad=146 as=146 pd=1040 ps=1040
 
 * ------------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
@@ -109,8 +111,8 @@ XMSN7   fn    nb    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145
 XMSN8   fn    nb    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSN9   fn    nb    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSN10  fn    nb    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCP   outp  nc    fp  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9  $ weak inversion at 0.5 uA, L=2 for A0
-XMCN   outn  nc    fn  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9
+XMCP   outp  nc    fp  vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8  as=5.8  pd=41.1 ps=41.1  $ weak inversion at 0.5 uA, L=4 for A0
+XMCN   outn  nc    fn  vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=5.8  as=5.8  pd=41.1 ps=41.1
 
 * ------------------------------------------------------------------------------
 * PMOS sources and cascodes
