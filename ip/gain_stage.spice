@@ -2,10 +2,10 @@
 * gain_stage.spice -- gm-ratio gain stage with CMFB and DC servo
 * ==============================================================================
 * The gain is gm_in / gm_diode = I0 / (2 IL). The PMOS sources are fed forward
-* from the servo's auxiliary pair on atail (I0/8, mirrored 1:8 per side), so
-* they follow I0 at every code and the CMFB only trims the IL part. The servo
-* steers that same pair, so its correction is a fixed share of I0 and holds
-* when the code changes.
+* from the servo's auxiliary pair on atail (I0/8, mirrored 1:7 per side, so
+* 7/8 of I0/2), and the CMFB supplies the rest and IL. The sources so follow
+* I0 at every code. The servo steers that same pair, so its correction is a
+* fixed share of I0 and holds when the code changes.
 *
 * The three parts are separate subcircuits so that a testbench can break the
 * vcm line and the lpp and lpn lines for loop-gain probes. gain_stage only
@@ -54,46 +54,50 @@ XM2B outp vbn qp   tail sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=5.8   as=5.8 
 * ------------------------------------------------------------------------------
 * Diode load
 * ------------------------------------------------------------------------------
-XM3A outp outp dtail dtail sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own p-well, IC 0.01 at IL, sets VGS 0.43 V
-XM3B outn outn dtail dtail sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The diode offset is corrected by a fixed current and not a share of I0,
+* so after a code change the servo's scaled correction misses it. Their area
+* keeps that miss small.
+XM3A outp outp dtail dtail sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ own p-well, IC 0.01 at IL, sets VGS 0.43 V
+XM3B outn outn dtail dtail sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ------------------------------------------------------------------------------
 * PMOS sources, side p
 * ------------------------------------------------------------------------------
-* Eight units copy the aux diode gp (I0/2 in all), one unit copies the CMFB
-* diode vcm (IL).
-XMSP1 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, IC 0.3 at 66 nA
-XMSP2 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP3 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP4 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP5 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP6 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP7 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP8 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQP  sp vcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Seven units copy the aux diode gp (7/16 of I0), and XMQP copies the CMFB
+* diode vcm (IL and the last I0/16). With eight units, a feed-forward a few
+* percent high from M4's mismatch exceeded I0/2 by more than IL at code 15,
+* the CMFB ran out of range and the output common mode rose to 1.42 V. XMQP
+* is drawn with eight times the unit's area for matching.
+XMSP1 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, L=4 for matching
+XMSP2 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP3 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP4 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP5 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP6 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP7 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQP  sp vcm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XPQ
 XMKP  outp vbp sp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45  $ VSG 0.82 V at 545 nA, units keep 0.27 V at tt
 
 * ------------------------------------------------------------------------------
 * PMOS sources, side n
 * ------------------------------------------------------------------------------
-XMSN1 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN2 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN3 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN4 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN5 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN6 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN7 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN8 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQN  sn vcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN1 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN2 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN3 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN4 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN5 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN6 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN7 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQN  sn vcm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMKN  outn vbp sn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 
 * ------------------------------------------------------------------------------
 * Aux diodes
 * ------------------------------------------------------------------------------
 * Cascoded like the sources, so the 1:8 ratio holds at every drain voltage.
-XMGP gpx gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+XMGP gpx gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 XMHP gp  vbp gpx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1/8 of the output cascode
-XMGN gnx gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGN gnx gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHN gn  vbp gnx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
@@ -139,10 +143,18 @@ XPC4 vbc   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 XPC5 vsu   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XNB  nb  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias-block unit
-XNT1 ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ CMFB tail, 4IL
-XNT2 ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNT3 ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNT4 ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT1  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ CMFB tail, 12IL
+XNT2  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT3  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT4  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT5  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT6  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT7  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT8  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT9  ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT10 ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT11 ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT12 ct  nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNV1 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vbp diode, 2IL
 XNV2 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -169,14 +181,15 @@ XPV  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 p
 * ------------------------------------------------------------------------------
 * dtail sits one diode drop below the output CM at a fixed 2IL, so it is the
 * CM sense and no divider loads the outputs. The ref side feeds the cascoded
-* vcm diode, whose current the side units copy 1:1. The tail is 4IL, so
-* each side can take 0 to 4IL against its nominal IL. The feed-forward runs
-* up to 4% short of I0/2 at ss and 0 C (M4 against M3, pair body current),
-* and a range of 2IL left the output CM at 0.78 V at code 15. The price is
-* that the pair rests 37 mV off balance, which the CM target includes.
+* vcm diode, whose current the side units copy 1:1. Each side needs IL and
+* the I0/16 that the seven units leave, 1.2IL at code 0 and 5IL at code 15,
+* and more where M4 runs low: up to 4% short at ss and 0 C, a few percent
+* either way from its mismatch. The tail is 12IL, so each side can take 0 to
+* 12IL. The price is a rest offset of the pair that moves with the code, so
+* the output CM falls by about 60 mV from code 0 to code 15.
 XQS  vdm  dtail ct   vss sky130_fd_pr__nfet_01v8 w=16 l=1  nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  $ wide for headroom on the 2IL sink
 XQR  vcm  vref  ct   vss sky130_fd_pr__nfet_01v8 w=16 l=1  nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-XPQ  vcmx vcm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+XPQ  vcmx vcm   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ area for matching, pole near 200 kHz
 XPQC vcm  vbp   vcmx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPD  vdm  vdm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balances the pair drains
 
@@ -205,10 +218,20 @@ XRN3 mn2  mn3 mn3 mn3 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.
 XRN4 lpn  mn3 mn3 mn3 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Hold capacitors
+* Hold capacitor
 * ------------------------------------------------------------------------------
-XCP lpp vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF
-XCN lpn vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* The servo is differential, so most of the hold capacitance sits between
+* lpp and lpn, where 4.4 pF acts as 8.9 pF a side. In settle mode the output
+* common mode then sees 1 pF a side and not 10 pF, so the CMFB charges the
+* outputs at power-up within the startup limit. The 1 pF to vss holds the
+* common mode of lpp and lpn against the switches' charge as settle falls;
+* with none, that charge pulled both aux gates down, starved M4 and
+* collapsed the outputs. Two halves in anti-parallel balance the
+* bottom-plate parasitic.
+XCH1 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF
+XCH2 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF
+XCGP lpp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
+XCGN lpn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ------------------------------------------------------------------------------
 * Settle bypass

@@ -17,11 +17,24 @@ LINEXA gain_stage block testbench on the real tail
 .param vdd  = 1.8
 .param vcm  = 0.85
 .param vos  = 1m
-.param pmis = 0
 .param tset = 100u
 .param tstep = 200u
 .temp 27
-.options gmin=1e-15 reltol=1e-4 num_threads=1
+.options gmin=1e-15 reltol=1e-4 num_threads=1 itl1=1000
+
+* ------------------------------------------------------------------------------
+* Operating-point guesses
+* ------------------------------------------------------------------------------
+* Without these the operating point at ss, 1.7 V and 0 C fails at gmin 1e-15
+* and ngspice falls back to a transient one that leaves the bias block
+* unsettled. The values are mid-corner and only start the solution.
+.nodeset v(outp)=1.0   v(outn)=1.0   v(xgain.lpp)=1.0 v(xgain.lpn)=1.0
++        v(il)=0.5     v(iif)=0.65   v(vcasc)=0.8     v(vd)=0.95
++        v(x)=0.42     v(tail)=0.45  v(idt)=0.6
+.nodeset v(outp_l)=1.0 v(outn_l)=1.0 v(lppa_l)=1.0    v(lpna_l)=1.0
++        v(lppb_l)=1.0 v(lpnb_l)=1.0
++        v(il_l)=0.5   v(iif_l)=0.65 v(vcasc_l)=0.8   v(vd_l)=0.95
++        v(x_l)=0.42   v(tail_l)=0.45 v(idt_l)=0.6
 
 * ------------------------------------------------------------------------------
 * Logic lines, shared by both copies
@@ -74,11 +87,13 @@ rinn  inns inn 1meg
 * ------------------------------------------------------------------------------
 * Copy 1: blocks
 * ------------------------------------------------------------------------------
-xgain   vddg 0 inp inn outp outn tail atail idt igs settle gain_stage pmis={pmis}
+xgain   vddg 0 inp inn outp outn tail atail idt igs settle gain_stage
 xstring vdd 0 vptat gc3 gc2 gc1 gc0 vd iif vd_string
 xdac    vdd 0 ib ib5 ib4 ib3 ib2 ib1 ib0 x ib_dac
-xexpo   vdd 0 vd x tail atail i0c cal vcasc expo_gm
-xbias   vdd 0 il iota igs idt iif icmp vcasc bias
+xexpo   vdd 0 vd x tailx atail i0c cal vcasc expo_gm
+xbias   vdd 0 il iota igs idtx iif icmp vcasc bias
+vi0     tail tailx 0
+vil2    idt  idtx  0
 cw_idt  idt  0 20f
 cw_igs  igs  0 20f
 cw_iif  iif  0 20f
@@ -109,7 +124,7 @@ rinn_l  ins_l inn_l 1meg
 * Each break has a series source from the driving side (a) to the loaded
 * side (b) and a current source into the driving side.
 xcore_l  vdd_l 0 inp_l inn_l outp_l outn_l tail_l atail_l idt_l vcmb_l vbn_l vbp_l
-+        vbc_l vsu_l lppb_l lpnb_l gain_stage_core pmis=0
++        vbc_l vsu_l lppb_l lpnb_l gain_stage_core
 xcmfb_l  vdd_l 0 igs_l idt_l vcma_l vbn_l vbp_l vbc_l vsu_l gain_stage_cmfb
 xservo_l vdd_l 0 outp_l outn_l lppa_l lpna_l settle gain_stage_servo
 vcmi  vcmb_l vcma_l dc 0 ac 0
@@ -178,6 +193,7 @@ foreach code 0 8 15
   let gval = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
   let gdb = 20*log10(gval)
   set gdb_c{$code} = "$&gdb"
+  set gval = "$&gval"
   echo gain_c{$code} = $&gval
   echo gain_db_c{$code} = $&gdb
   op
@@ -193,6 +209,10 @@ foreach code 0 8 15
   echo d3_c{$code} = $&vd3
   echo dtail_c{$code} = $&vdt
   echo power_uw_c{$code} = $&pw
+  let ratio = i(vi0)/i(vil2)
+  let gerr = 20*log10($gval/ratio)
+  echo ratio_c{$code} = $&ratio
+  echo gain_vs_ratio_db_c{$code} = $&gerr
 
   * CMFB loop
   alter @vcmi[acmag] = 1
@@ -265,9 +285,28 @@ echo span_0_15 = $&span_0_15
 * ------------------------------------------------------------------------------
 * Imbalance with 1 mV offset and 1 % PMOS mismatch
 * ------------------------------------------------------------------------------
-* The reset restores the deck's offset sources, code 8 and settle low.
-alterparam pmis = 0.01
+* The reset restores the deck's offset sources, code 8 and settle low. The
+* nine side-p units then get a delvto worth +1 % of their current, taken from
+* their own gm/id. An altered delvto only takes effect after the device
+* temperatures are recomputed, which setting the temperature again forces.
 reset
+op
+let gmid = @m.xgain.xcore.xmsp1.msky130_fd_pr__pfet_01v8[gm]/@m.xgain.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id]
+let dvt = abs(0.01/gmid)
+let tnow = v(pts)*300.15/0.25 - 273.15
+let ratio_ref = @m.xgain.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id]/@m.xgain.xcore.xmgp.msky130_fd_pr__pfet_01v8[id]
+set dvt = "$&dvt"
+set tnow = "$&tnow"
+set ratio_ref = "$&ratio_ref"
+foreach unit xmsp1 xmsp2 xmsp3 xmsp4 xmsp5 xmsp6 xmsp7 xmsp8 xmqp
+  alter @m.xgain.xcore.{$unit}.msky130_fd_pr__pfet_01v8[delvto] = $dvt
+end
+option temp = $tnow
+op
+let ratio_mis = @m.xgain.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id]/@m.xgain.xcore.xmgp.msky130_fd_pr__pfet_01v8[id]
+let pmos_mismatch = ratio_mis/$ratio_ref - 1
+echo pmos_delvto = $dvt
+echo pmos_mismatch = $&pmos_mismatch
 foreach code 0 8 15
   if $code = 15
     alter @vgc3[dc] = $&vlog
