@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/linexa.toml
 CORNER  ?= tt
 JOBS    ?= 8
-BENCHES := trim span expo noise psrr power channel loops startup supply_square
+BENCHES := trim span expo noise psrr power channel loops startup supply_square code_step
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all channel check test cases $(BENCHES) clean

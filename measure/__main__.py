@@ -19,7 +19,12 @@ def expo(arguments):
 
 def tone(arguments):
     times, source, _, output = data.columns(arguments.file, 4)
-    return {arguments.name: sinefit.gain_db(times, output, source, arguments.frequency, arguments.periods)}
+    gain = sinefit.gain_db(times, output, source, arguments.frequency, arguments.periods)
+    figures = {arguments.name: gain}
+    if arguments.against:
+        log, reference = arguments.against
+        figures["gain_error_db"] = gain - law.number(law.figures(log), reference.lower())
+    return figures
 
 
 def spectrum(arguments):
@@ -67,6 +72,8 @@ def main(argv=None):
     command.add_argument("--frequency", type=float, required=True)
     command.add_argument("--periods", type=int)
     command.add_argument("--name", default="gain_db")
+    command.add_argument("--against", nargs=2, metavar=("LOG", "FIGURE"),
+                         help="also print gain_error_db, the gain less FIGURE of LOG")
     command.set_defaults(run=tone)
     command = commands.add_parser("noise", help="integrated noise, columns: frequency density")
     command.add_argument("file", type=Path)

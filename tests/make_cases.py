@@ -50,6 +50,7 @@ def laws():
     (CASES / "span_reversed.txt").write_text(text([f"gain_c{code:02d} = {gain:.6f}" for code, gain in zip(range(15, -1, -1), gains)]))
     (CASES / "span_missing.txt").write_text(text([line for line in lines if not line.startswith("gain_c07")]))
     (CASES / "span_garbled.txt").write_text(text(["gain_c07 = nan" if line.startswith("gain_c07") else line for line in lines]))
+    (CASES / "tone_reference.txt").write_text("settled_gain_db = 55.9\nsettled_gain_db = 56.2\n")
     (CASES / "psrr_codes.txt").write_text("psrr_c00 = 71.5\npsrr_c08 = 52.25\npsrr_c15 = 60.0\n")
     (CASES / "psrr_codes_reversed.txt").write_text("psrr_c00 = 60.0\npsrr_c08 = 71.5\npsrr_c15 = 52.25\n")
 

@@ -174,3 +174,19 @@ class SettleWorst(unittest.TestCase):
     def test_one_record_missing(self):
         self.assertEqual(main(["settle", str(CASES / "settle_exp.txt"), str(CASES / "no_such_record.txt"),
                                "--start", "2e-6", "--band", "0.01"]), 1)
+
+
+class ToneAgainst(unittest.TestCase):
+    def run_tone(self, *extra):
+        with unittest.mock.patch("sys.stdout", new_callable=io.StringIO) as out:
+            status = main(["tone", str(CASES / "tone_56db.txt"), "--frequency", "100", *extra])
+        return status, dict(line.split(" = ") for line in out.getvalue().splitlines())
+
+    def test_error_against_the_last_reference(self):
+        status, figures = self.run_tone("--against", str(CASES / "tone_reference.txt"), "settled_gain_db")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(float(figures["gain_error_db"]), -0.2, delta=0.005)
+
+    def test_missing_reference(self):
+        status, _ = self.run_tone("--against", str(CASES / "tone_reference.txt"), "held_gain_db")
+        self.assertEqual(status, 1)
