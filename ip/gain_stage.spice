@@ -105,13 +105,15 @@ XMHN gn  vbp gnx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 * ------------------------------------------------------------------------------
 * With both outputs low the aux gates are low, M4 starves and the PMOS
 * sources get no current, which is a stable state. These pull each aux diode
-* and its output up until the output is within a threshold of vsu (0.52 V at
-* tt), where M4 takes over. Note that at ss and 0 C gp falls to 0.72 V, below
-* the output, and the device conducts backwards with its body forward biased
-* (1.4 nA, 5.5 nA when gated from vbn). Its body transconductance then loads
-* the outputs and the stage loses about 1.5 dB at code 15.
-XMUP gp vsu outp outp sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ own p-well, under 1 pA at tt
-XMUN gn vsu outn outn sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* into dtail, which sits at zero while the diode loads are off, until dtail
+* is within a body-raised threshold of vsu (outputs near 0.8 V, where the
+* aux pair runs). A device to the output conducted backwards in normal
+* operation, because gp sits below the output (0.72 V against 1.12 V at ss,
+* 0 C and code 8), and its conductance cost 3 dB at code 12 at ss_cold.
+* dtail stays near 0.6 V from corner to corner, so with the body on vss the
+* device stays off in both directions.
+XMUP gp vsu dtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum width, start-up only
+XMUN gn vsu dtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Aux pair
@@ -238,9 +240,15 @@ XCGN lpn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ------------------------------------------------------------------------------
 * In settle mode the hold capacitor loads the output through the switch, and
 * the fast loop crosses near 190 kHz at code 15. The switch is kept at a few
-* kohm so that its own pole (6 MHz) stays out of that loop. The body is tied
-* to the capacitor side so the threshold has no body effect at 1 V.
-XSP outp settle lpp lpp sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 2.5 kohm at 1.7 V
-XSN outn settle lpn lpn sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* kohm so that its own pole (6 MHz) stays out of that loop.
+* The body is tied to the output side, so the junction to lpp holds each
+* hold node within a diode drop below its output. Once saturated, the
+* pseudo-resistors pass only about 1e-16 A at ss and 0 C, and any leakage
+* to vss (the solver's gmin included) then pulled both aux gates down and
+* starved M4. It is the same junction across the switch as before, so
+* nothing is added at the operating point, and with the switch on both ends
+* sit at one voltage, so the threshold has no body effect.
+XSP outp settle lpp outp sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 2.5 kohm at 1.7 V
+XSN outn settle lpn outn sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends gain_stage_servo
