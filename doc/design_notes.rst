@@ -1,0 +1,213 @@
+.. ==============================================================================
+.. design_notes.rst -- design failures met while building
+.. ==============================================================================
+
+LINEXA design notes
+===================
+
+1. Transconductor and bias
+--------------------------
+
+1.1 Fit error from a low cascode gate
+   With vcasc near 0.6 V, M3's drain sat below 0.12 V at 3 uA and the expo
+   fit error reached 6.5 %. vcasc is now two stacked diodes of wide devices
+   (0.74 V at tt) and the steering cascodes are w=48, which brought the fit
+   error to 4.1 % at tt (expo bench, schematic).
+
+1.2 Code-8 current three times too high
+   The first sizing of M2 and M3 against the replica Mr2 put I0 at code 8
+   near 700 nA. Mr2 is now a copy of M3's geometry and the string's tap
+   range was lowered, which put I0 at 222 nA at tt, 1 dB below the trimmed
+   252 nA (expo bench, schematic).
+
+1.3 Cascode reference at rest
+   A cascoded reference branch for vcn could rest with every current at
+   zero. The branch that feeds the reference diodes has no cascode, so the
+   bias block starts from the il input alone.
+
+1.4 Uneven DAC step at the bit-3 carry
+   In the comparator bench at tt the I0 step from code 23 to 24 is 4.9 nA
+   and from 24 to 25 is 3.0 nA, about 0.6 LSB of differential
+   nonlinearity. The narrow single-finger units of bits 2 to 0 against the
+   8 um fingers of bits 5 to 3 are the likely cause, which has not been
+   confirmed. The trim residue stays within half an LSB, so this is open.
+
+2. Input amplifier
+------------------
+
+2.1 Input pair headroom at ss_cold
+   The pfet_01v8 pair at L = 0.5 um needs VSG of 0.78 V at 1.5 uA at ss and
+   0 C even at W/L of 2000, which leaves the tail 0.07 V with the inputs at
+   0.85 V and a 1.7 V supply. At L = 0.25 um in two instances of w=1000 a
+   side the pair needs 0.61 V at ss_cold, but its output conductance on the
+   folding nodes held the OTA's A0 to 77 dB. The pair is now at L = 0.35 um,
+   which leaves the tail 0.15 V at ss_cold, and the NMOS cascodes are
+   w=32 l=4, which gave A0 of 84.0 dB at tt and 83.1 dB at ff_hot (block
+   bench ccia, schematic). The noise row at tt moved from 4.83 to
+   5.08 uVrms (noise bench, schematic).
+
+2.2 No operating point with a chain of pseudo-resistors
+   Five back-to-back PMOS pairs in series a side gave no operating point at
+   gmin = 1e-15, even with the settle switches closed, because every centre
+   node between them is held only by leakage. One pair a side converges.
+   Its drain junctions, not its channel, set its value at 70 C (about
+   1.1e12 ohm at ss), so the noise budget line for the pseudo-resistors is
+   about 3 uVrms rather than 2.
+
+2.3 Junction leakage across the pseudo-resistor
+   A zero-biased junction on the OTA input conducts about 1/(5e11 ohm) at
+   70 C. Each settle switch therefore sits in an isolated p-well tied to its
+   pair's centre node, so no diffusion on the OTA input sees the substrate.
+
+2.4 No operating point at ss_cold at some codes
+   At ss and 0 C each input pseudo-resistor pair with its switch is about
+   3.4e14 ohm, set by junction leakage, so the OTA input nodes have about
+   3e-15 S to the rest of the circuit, the order of gmin. With the bias
+   block feeding the OTA, ngspice's gmin and source stepping fail at two or
+   three of the 16 codes of the span bench and fall back to a transient
+   operating point with the bias block not started (-82 dB). With an ideal
+   OTA bias, or with 1e12 ohm across each pair, every code converges, but
+   1e12 ohm would move the high-pass corner at ff_hot. Larger gminsteps,
+   srcsteps and itl1, and mid-corner nodesets, did not help. This is open.
+
+2.5 Mirror ratios from width and fingers
+   In this kit w=5 nf=10 carries five times one w=0.5 finger, not ten. Every
+   ratioed copy in the OTA is built from repeated instances of its
+   reference geometry.
+
+2.6 Top sources out of headroom
+   The first PMOS cascode gate left 0.15 V on the top sources, which could
+   not then deliver the CMFB's current. The gate now comes from two stacked
+   long PMOS diodes.
+
+3. Gain stage
+-------------
+
+3.1 All-off state
+   With both outputs low the servo's auxiliary gates are low, M4 starves and
+   the PMOS sources get no current. The first operating point at code 8
+   settled there. NMOS start-up devices from each auxiliary diode node to
+   its output, gated from a replica voltage, remove that state.
+
+3.2 PMOS units in triode at ss_cold, code 15
+   A plain long PMOS diode at IL put the cascode gate only 0.97 V below vdd.
+   A w=0.42 l=16 diode at 2IL puts it 1.1 V below vdd and leaves the units
+   0.23 V or more.
+
+3.3 CMFB out of range
+   With a range of 0 to 2IL a side, the output common mode collapsed to
+   0.78 V at ss_cold and code 15, because the feed-forward from M4 falls
+   about 4 % short of I0/2 there. The CMFB now has a 4IL tail and 1:1
+   mirrors.
+
+3.4 Start-up device conducting backwards
+   At ss_cold the auxiliary diode node falls below the outputs, so the
+   start-up device conducts from the output with its body forward-biased,
+   and the gain at code 15 reads about 1.5 dB low in the block bench. A
+   body on vss was tried, and the code-15 operating point then put the
+   outputs at 0.34 V at tt, because the device let go before the aux pair
+   could run. In the channel at ss_cold the loss grew with I0 (5.3 nA
+   through the device and 3 dB lost at code 12). The start-up devices now
+   run from each aux diode to dtail, with the body on vss. dtail sits at
+   zero while the loads are off and near 0.6 V at every corner once they
+   conduct, so the devices let go with the outputs near 0.8 V and stay off
+   in both directions. The span bench at ss_cold then read 55.01 dB at
+   code 8 and 68.09 dB at code 15 against 53.87 and 62.74 dB before
+   (schematic), and the startup bench read 68.9 us at tt and 73.6 us at
+   ss_cold.
+
+3.5 Servo hold nodes pulled low during gmin stepping
+   At ss and 0 C the servo's pseudo-resistor chain passes about 1e-16 A once
+   it carries more than 0.1 V. Under the conductance that gmin stepping adds
+   to every node, lpp and lpn fell to near zero with the outputs at 1.12 V,
+   M4 starved, and the stepping failed at five codes of the span bench. The
+   settle switches' bodies are now tied to the output side, so their
+   junctions hold each hold node within a diode drop below its output. The
+   junction is the same one as before, and with the switch on both ends sit
+   at one voltage.
+
+3.6 Slow output common mode at power-up
+   The startup bench read 228 us at tt. Every loop had settled by 55 us
+   except the output common mode, which the CMFB charged at about 3IL into
+   12 pF a side, because in settle mode each servo hold capacitor (10 pF to
+   vss) hung on its output. The hold capacitance now sits mostly between
+   lpp and lpn (2 x 2.2 pF in anti-parallel), which acts on the differential
+   servo as before but leaves the common mode 1 pF a side.
+
+3.7 Outputs collapsed as settle fell
+   With no capacitance from lpp and lpn to vss, the settle switches' channel
+   charge pulled both aux gates down when settle fell, M4 starved, the
+   feed-forward vanished and the outputs collapsed (block bench gain_stage,
+   code-step transient at 2.6 dB against 28.2 dB). 1 pF from each line to
+   vss holds their common mode. The startup bench then read 81.9 us at tt.
+
+3.8 CMFB out of range at code 15 with mismatch
+   In the code-step bench with mismatch at tt, one sample of four put the
+   output common mode at 1.42 V after the step to code 15. M4 is one w=12
+   finger, so its few percent of mismatch moved the feed-forward by more
+   than IL at 600 nA a side, and the CMFB, which could only take IL away,
+   ran out of range. The feed-forward is now 7/8 of I0/2 (seven units a
+   side), the CMFB supplies the rest from a 12IL tail, and the units and
+   the IL copy are longer for matching. The wider range also charges the
+   outputs faster at power-up, and the startup bench now reads 67.7 us at
+   tt (schematic).
+
+3.9 Gain error after a code change
+   The servo's correction is held as a share of I0, but part of what it
+   corrects does not scale with I0: the IL copy's mismatch, and the 1/(1+T)
+   residue that the servo leaves at code 8, where its loop gain T is only
+   about 5. After a step from code 8 to 15 the code-step bench at tt with
+   four mismatch samples read a worst gain error of 0.87 dB with the first
+   cut, 0.71 dB after the changes of 3.8, and 0.25 dB with the PMOS units
+   at L = 4 um (units of w=4 l=4 gave 0.24 dB). The row code_step (limit
+   0.2 dB) stays unmet. A servo with gain ahead of the aux pair would reduce
+   the residue, which has not been tried.
+
+4. Calibration loop
+-------------------
+
+4.1 Reset of the logic at time zero
+   Every signal of the logic starts at 0 in d_cosim, so a rst_n that is low
+   from time zero never falls and the asynchronous reset branch never runs.
+   The reset state is loaded by the first clock edge with rst_n low, so the
+   benches clock the logic through reset. The operating point of a deck
+   with the logic therefore has the DAC at code 0, and the trim bench reads
+   its reset-code I0 at the end of a 100 us reset.
+
+4.2 Comment read as a Verilator pragma
+   A comment line in the d_cosim wrapper that began with the word Verilator
+   was read as a pragma and stopped the build. The comment was reworded.
+
+4.3 Negative pclm in multi-finger units
+   The comparator's offset mirror, drawn as one w=6 nf=6 l=4 device, took
+   its model bin from the total width and scaled it by the finger, and
+   ngspice stopped with a non-positive pclm. It is now six single-finger
+   w=1 l=4 units.
+
+5. Benches and simulator
+------------------------
+
+5.1 Operating point in HSPICE compatibility mode
+   Under the simulator settings of the sign-off runs (ngbehavior=hsa) the
+   operating point of the held code in the trim bench did not converge in
+   the default 100 iterations and silently became a transient operating
+   point, which gave -54 dB. Raising itl1 to 1000 in the [spice] options
+   lets it converge, and the held gain then reads 56.01 dB at tt.
+
+5.2 Comparisons inside let
+   In ngspice's control language `>` inside a let is taken as an output
+   redirect, so the benches compare with gt and lt.
+
+5.3 Slow poles in the low-frequency phase of a loop
+   The gain stage's CMFB loop read a phase of -157 deg at 1 mHz because the
+   servo's sub-hertz poles lie there, and the reversed-probe check refused
+   it. Each loop's sweep now starts above the slow poles of the others,
+   except the slow servo's own, which starts at 0.1 mHz.
+
+6. Measurements
+---------------
+
+6.1 Exponential fit test case
+   A first test case with a 3 % bump made the test law non-monotonic near
+   its end, so the fit saw a different worst point than intended. The bump
+   is now 8 % at one point of a monotonic law.

@@ -1,0 +1,171 @@
+.. ==============================================================================
+.. design_review.rst -- review findings and the runs that cover them
+.. ==============================================================================
+
+LINEXA design review
+====================
+
+1. Findings on the architecture
+-------------------------------
+
+The architecture was read for faults in ordinary operation, at the limits
+and mode changes, and in its budgets, each worked through a concrete case.
+The table below lists each finding, its severity, the fix that the design
+carries and the bench or run that covers it. Figures for these runs stand in
+the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A 1 mV CCIA offset at code 15 steers 44 % of the diode tail, so the
+       14 to 15 step reaches 3.6 dB and the span 36.6 dB.
+     - serious
+     - Sub-hertz differential servo on the PMOS sources through an
+       auxiliary pair on a copy of I0, with a fast mode under settle.
+     - span (offset_c15_mv, steps), loops (pm_servo), startup
+   * - DR-2
+     - The trim reads M2 at 0.8 V drain while the gain uses M3 at 0.45 V,
+       which loses 0.14 to 0.8 dB.
+     - serious
+     - M3 itself is steered to the comparator by cascodes of one size and
+       gate voltage, and M2 holds the tail meanwhile.
+     - trim (gain_trim), channel (main_tt)
+   * - DR-3
+     - Output conductance, n of pair and diodes, the Cf corner and A0 add
+       up to +0.56 dB at ff_hot.
+     - serious
+     - Cascoded pair and sources, each pair in its own p-well tied to its
+       source, Cin of 100 Cf units, A0 of 81 dB or more.
+     - trim at three corners, span
+   * - DR-4
+     - A 100 uVpp tone compresses the stage and adds 0.43 to 0.55 dB.
+     - serious
+     - A 20 uVpp tone, the gain from a least-squares fit of the
+       fundamental over whole periods, reltol of 1e-4.
+     - channel, tests of measure/sinefit.py
+   * - DR-5
+     - Node X and the comparator reference did not settle within a bit.
+     - serious
+     - M1 and the DAC at ten times ib, the reference mirror biased through
+       reset, an 8-clock warm-up slot, auto-zero to the fourth clock, two
+       inverters, a two-flop synchroniser.
+     - trim (cal_cycles, gain_trim), block bench of cur_comp
+   * - DR-6
+     - The trim window had the wrong sign, so a part 3 dB high railed.
+     - serious
+     - Untrimmed I0 at code 8 centred 1 dB low, comparison offset by half
+       an LSB.
+     - span (trim_window row), trim
+   * - DR-7
+     - The kit's default gmin shunts the 1e13 ohm pseudo-resistors.
+     - serious
+     - gmin of 1e-15 in every simulation, pseudo-resistors of 2.4e12 ohm
+       or more at ss 70 C, every operating-point bench prints the OTA input
+       DC level against its output common mode and fails above 10 mV.
+     - rows ota_dc_span, ota_dc_psrr, ota_dc_noise_tt, ota_dc_noise_ss70,
+       ota_dc_trim, ota_dc_loops
+   * - DR-8
+     - An .ac after the transient re-initialises d_cosim to its reset state.
+     - serious
+     - The trim bench runs the .ac in a second deck with the code held by
+       fixed levels and fails when its I0 at the reset code differs from
+       the first deck's by more than 0.1 %.
+     - trim (i0_match_pct)
+   * - DR-9
+     - With settle high the CCIA's feedback factor is near 1 and its margin
+       near 25 deg.
+     - minor
+     - pm_ccia is the worst of normal and settle mode.
+     - loops
+   * - DR-10
+     - After done the clock stops, so a registered gain_code never takes a
+       later gain_set.
+     - minor
+     - gain_code follows gain_set through a mux on done.
+     - block bench of cur_comp (gain_set changed after the clock stopped);
+       the logic bench is not built yet
+   * - DR-11
+     - A stuck comparator rails the code and still raises done.
+     - minor
+     - cal_err rises with done when the code ends at 0 or 63.
+     - trim (cal_err_clear row); the logic bench is not built yet
+   * - DR-12
+     - An auto-zeroed inverter left at its trip point draws tens of uA.
+     - minor
+     - cal low pulls the comparison node to a rail.
+     - power, block bench of cur_comp
+   * - DR-13
+     - At ff_hot X sits near 0.22 V at 30 nA, where a strong-inversion sink
+       loses 20 % of Ib.
+     - minor
+     - DAC sinks in weak inversion, no cascode.
+     - expo at three corners
+   * - DR-14
+     - The follower's gain is near 0.82, so a string sized for n of 1.5
+       gives 2.6 dB steps.
+     - minor
+     - The string's step is sized from the measured expo slope.
+     - span, step rows
+   * - DR-15
+     - The CI estimate counted only the trim and span runs.
+     - minor
+     - Every bench is timed once and the whole run is recorded.
+     - CI wall and CPU time in the README
+   * - DR-16
+     - The comparator output starts near its trip point, and vlnggen
+       reorders ports.
+     - minor
+     - Bridge thresholds follow {vdd}, one input and one output vector,
+       each ib_code bit checked at its own trial clock.
+     - trim (port_order row)
+
+2. Cases from the second reading
+--------------------------------
+
+A second reading of the plan worked three more cases. The table below lists
+them in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - A servo correction of fixed size, found at code 8, leaves 48 % of the
+       diode tail unbalanced when gain_code moves to 15, and the sub-hertz
+       servo needs seconds to remove it.
+     - serious
+     - The servo's auxiliary pair runs on M4, an eighth of M3, so its
+       correction scales with I0 and holds across a code change. The part
+       of the offset that does not scale (the IL copy's mismatch and the
+       servo's residue at code 8) still moves the gain by up to 0.25 dB
+       with mismatch, so the row stays unmet (design notes 3.8).
+     - code_step row (channel transient with mismatch at tt), block bench
+       of gain_stage (transient from code 8 to 15 with 1 mV offset)
+   * - SR-2
+     - Reset released as the supply ramp ends lets the MSB be decided
+       against an unsettled Ib.
+     - serious
+     - rst_n must stay low for at least 100 us after vdd, il and ib are
+       valid, and the channel bench releases it exactly then from an
+       unpowered start.
+     - channel, startup
+   * - SR-3
+     - The PMOS sources' gm, and so the CMFB loop gain, rises 4.5 times
+       from code 8 to 15, so a margin read at code 8 alone can hide one
+       below 45 deg.
+     - serious
+     - The loops bench runs the gain stage's loops at codes 0, 8 and 15,
+       and the servo in both modes, and prints the worst of each loop.
+     - loops
