@@ -22,6 +22,9 @@ vsn sn cm SIN(0 -5u 100)
 
 .control
 set noaskquit
+* Steps after a logic edge can be a few ps, so the time column needs more
+* than ten digits to keep rising.
+set numdgt=15
 tran 50n 25m 0 2u uic
 let vid = v(sp) - v(sn)
 let vod = v(outp) - v(outn)

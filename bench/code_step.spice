@@ -43,6 +43,9 @@ vsn sn cm dc 0 ac 0.5 180 SIN(0 -1u 100)
 
 .control
 set noaskquit
+* Steps after a logic edge can be a few ps, so the time column needs more
+* than ten digits to keep rising.
+set numdgt=15
 tran 1u 21m 0 2u
 let vid = v(sp) - v(sn)
 let vod = v(outp) - v(outn)

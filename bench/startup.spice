@@ -21,6 +21,9 @@ vsn sn cm 0
 
 .control
 set noaskquit
+* Steps after the ramp can be a few ps, so the time column needs more than
+* ten digits to keep rising.
+set numdgt=15
 tran 20n 400u uic
 let ccia_cm = (v(xdut.ap) + v(xdut.an))/2
 let ota_in  = (v(xdut.xccia.gp) + v(xdut.xccia.gn))/2
