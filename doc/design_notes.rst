@@ -184,6 +184,13 @@ LINEXA design notes
    ngspice stopped with a non-positive pclm. It is now six single-finger
    w=1 l=4 units.
 
+4.4 Spread of the trimmed gain with mismatch
+   In the trim bench with ten mismatch samples the held-code gain spread
+   from 55.28 to 56.48 dB at tt and from 55.06 to 56.52 dB at ff_hot, and
+   the found code from 7 to 33. The codes do not follow the untrimmed gain,
+   so the comparator's reference and the IL copies, and not I0 alone, move
+   the trim point. Their share has not been measured yet. This is open.
+
 5. Benches and simulator
 ------------------------
 
@@ -203,6 +210,12 @@ LINEXA design notes
    servo's sub-hertz poles lie there, and the reversed-probe check refused
    it. Each loop's sweep now starts above the slow poles of the others,
    except the slow servo's own, which starts at 0.1 mHz.
+
+5.4 Time column precision
+   At ff_hot the channel bench's record held four pairs of equal times,
+   because steps after a logic edge were a few ps and wrdata printed ten
+   digits, and the sine fit refused the record. The benches that write
+   time records set numdgt to 15.
 
 6. Measurements
 ---------------
