@@ -112,8 +112,7 @@ def control(text, loops, tags):
             lines += [f"alterparam probe_{mode}_{tag} = 0" for tag in parts]
             lines.append("destroy all")
     lines += ["alterparam gain_code = 8", "alterparam settle_level = 0", "reset", "op",
-              "let ota_dc_mv = 1000*abs((v(xdut.xccia.gp) + v(xdut.xccia.gn))/2 - (v(xdut.ap) + v(xdut.an))/2)",
-              "echo \"ota_dc_mv = $&ota_dc_mv\"", ".endc", ".end"]
+              *ngspice.OTA_DC_LINES, ".endc", ".end"]
     return "\n".join(lines)
 
 

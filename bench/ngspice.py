@@ -18,6 +18,11 @@ class SimulationError(Exception):
     """ngspice failed, or its results are unusable."""
 
 
+OTA_DC_LINES = [
+    "let ota_dc_mv = 1000*abs((v(xdut.xccia.gp) + v(xdut.xccia.gn))/2 - (v(xdut.ap) + v(xdut.an))/2)",
+    "echo \"ota_dc_mv = $&ota_dc_mv\""]
+
+
 def environment():
     """The header, netlist and run folder that signoff gives a command bench."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
@@ -32,6 +37,14 @@ def circuit(netlist):
     return re.sub(r"\n[ \t]*\+", " ", text)
 
 
+def subckt_body(text, subckt):
+    """The match of subckt's whole definition, from .subckt to .ends."""
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends\b", text)
+    if not body:
+        raise SimulationError(f"no subcircuit {subckt} in the netlist")
+    return body
+
+
 def insert_probe(text, subckt, net, forward, tag):
     """Break net inside subckt: the instances in forward move to net_<tag>, and a probe joins the two sides.
 
@@ -40,9 +53,7 @@ def insert_probe(text, subckt, net, forward, tag):
     the forward side with AC amplitude {probe_v_<tag>}, and a current source into the return side
     with AC amplitude {probe_i_<tag>}.
     """
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends\b", text)
-    if not body:
-        raise SimulationError(f"no subcircuit {subckt} in the netlist")
+    body = subckt_body(text, subckt)
     wanted = {}
     for entry in forward:
         name, _, position = entry.partition(":")
@@ -78,13 +89,7 @@ def ports(text, subckt):
 
 def instance_nodes(text, parent, instance):
     """The nodes of one instance line, inside parent's body, or at the top level when parent is None."""
-    if parent is None:
-        body = text
-    else:
-        found = re.search(rf"(?ims)^\.subckt\s+{re.escape(parent)}\s.*?^\.ends\b", text)
-        if not found:
-            raise SimulationError(f"no subcircuit {parent} in the netlist")
-        body = found[0]
+    body = text if parent is None else subckt_body(text, parent)[0]
     line = re.search(rf"(?im)^{re.escape(instance)}\s+(.*)$", body)
     if not line:
         raise SimulationError(f"no instance {instance} in {parent or 'the deck'}")
