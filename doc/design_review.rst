@@ -150,7 +150,8 @@ them in the same form.
        correction scales with I0 and holds across a code change. The part
        of the offset that does not scale (the IL copy's mismatch and the
        servo's residue at code 8) still moves the gain by up to 0.25 dB
-       with mismatch, so the row stays unmet (design notes 3.8).
+       with mismatch (code_step row in the CI run, schematic), so the row
+       stays unmet (design notes 3.9).
      - code_step row (channel transient with mismatch at tt), block bench
        of gain_stage (transient from code 8 to 15 with 1 mV offset)
    * - SR-2

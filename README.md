@@ -64,7 +64,7 @@ the gain error after a code change (doc/design_notes.rst, sections 2.4 and
 3.9).
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 parallel
-jobs) took 1249 s of wall time and 151 min of CPU time.
+jobs) took 1337 s of wall time and 162 min of CPU time.
 
 ## 2. Operation
 
