@@ -8,23 +8,37 @@ CORNER  ?= tt
 JOBS    ?= 8
 BENCHES := trim span expo noise psrr power channel loops startup supply_square code_step
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all channel check test cases $(BENCHES) clean
+.PHONY: all channel check test cases layout $(BENCHES) clean
 
-all: cosim
+all: cosim layout
 
 include tools/cosim.mk
 
 # ------------------------------------------------------------------------------
+# Layout of the drawn blocks, one Magic script each
+# ------------------------------------------------------------------------------
+# Magic exits 0 when a script stops half way, so the GDS itself is the check.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Main job: the whole channel at typical
 # ------------------------------------------------------------------------------
-channel: cosim
+channel: cosim layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # One bench at one corner, for example: make loops CORNER=ss_cold
 # ------------------------------------------------------------------------------
-$(filter-out channel,$(BENCHES)): cosim
+$(filter-out channel,$(BENCHES)): cosim layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
@@ -36,7 +50,7 @@ cases:
 check:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-test: check cosim
+test: check cosim layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
