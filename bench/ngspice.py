@@ -8,6 +8,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure import runlog
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ip/ccia.spice", "ip/linexa.spice"]
 FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*|"
@@ -115,7 +117,7 @@ def run(folder, name, deck):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
-    failures = FAILURE.findall(log)
+    failures = FAILURE.findall(log) + runlog.fallbacks(log)
     if done.returncode or failures:
         raise SimulationError(f"ngspice failed on {path}: {(failures or ['exit code %d' % done.returncode])[0].strip()}")
     return log

@@ -3,7 +3,6 @@
 # ==============================================================================
 """The trim bench: the logic searches through d_cosim, then a second deck holds its code for .ac."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ from . import ngspice
 
 BENCH = Path(__file__).resolve().parent
 RELEASE_US = 100
+SYNC = 2
 WARM_UP = 8
 CLOCKS_PER_BIT = 8
 BITS = 6
@@ -36,7 +36,8 @@ def search_deck(header_path, netlist):
     """Deck 1: the logic in the loop from a powered start, released at RELEASE_US.
 
     The logic leaves its reset state only at the first clock edge, so the operating point has the DAC
-    at code 0 and I0 is read at the end of reset, once node x has settled from that step.
+    at code 0. I0 is read over the last 8 us, after done, with the found code held by the logic and the
+    transconductor on the gain stage's tail, which is the state that deck 2 solves.
     """
     return "\n".join([
         "LINEXA trim, deck 1: calibration search through d_cosim",
@@ -45,9 +46,9 @@ def search_deck(header_path, netlist):
         f'.model calibrator d_cosim simulation="{ngspice.ROOT / "build/cosim/linexa_cal.so"}"',
         "vsupply supply 0 {vdd}", "vcm cm 0 0.9", "vsp sp cm 0", "vsn sn cm 0",
         ".control", "set noaskquit",
-        f"tran 20n {RELEASE_US + 70}u 0 50n",
+        f"tran 20n {RELEASE_US + 80}u 0 50n",
         "let i0 = -i(v.xdut.vprobe_i0)",
-        f"meas tran i0_reset avg i0 from={RELEASE_US - 10}u to={RELEASE_US - 1}u",
+        f"meas tran i0_done avg i0 from={RELEASE_US + 71}u to={RELEASE_US + 79}u",
         f"meas tran supply_level find v(supply) at={RELEASE_US - 1}u",
         "let half = supply_level/2",
         "meas tran t_done when v(done)=$&half rise=1",
@@ -61,26 +62,27 @@ def search_deck(header_path, netlist):
         "let reset_code = " + " + ".join(f"{2 ** bit}*(reset_b{bit} gt half)" for bit in range(BITS)),
         "let cal_err = error_level gt half",
         "echo \"ib_code = $&ib_code\"", "echo \"reset_code = $&reset_code\"", "echo \"cal_err = $&cal_err\"",
-        "let i0_reset_na = 1e9*i0_reset",
-        "echo \"i0_reset_na = $&i0_reset_na\"",
+        "let i0_held_na = 1e9*i0_done",
+        "echo \"i0_held_na = $&i0_held_na\"",
         *[f"let edge_b{bit} = ceil((rise_b{bit} - {RELEASE_US}e-6)/1e-6)" for bit in range(BITS - 1)],
         *[f"echo \"edge_b{bit} = $&edge_b{bit}\"" for bit in range(BITS - 1)],
         ".endc", ".end"])
 
 
 def hold_deck(header_path, netlist, code):
-    """Deck 2: the same circuit and instance order with the found code held by fixed levels."""
+    """Deck 2: the same circuit and instance order with the found code held by fixed levels.
+
+    I0 and the OTA's DC level are read at the operating point that the .ac then uses.
+    """
     return "\n".join([
         "LINEXA trim, deck 2: gain at the held code",
         header(header_path), probed(netlist), bench_file("fixture.spice"), bench_file("levels.spice"),
         "vsupply supply 0 {vdd}", "vcm cm 0 0.9", "vsp sp cm dc 0 ac 0.5", "vsn sn cm dc 0 ac 0.5 180",
-        ".param settle_level=1",
+        f".param ib_code={code}",
         ".control", "set noaskquit",
         "op",
-        "let i0_reset_na = -1e9*i(v.xdut.vprobe_i0)",
-        "echo \"i0_reset_na = $&i0_reset_na\"",
-        f"alterparam ib_code = {code}", "alterparam settle_level = 0", "reset",
-        "op",
+        "let i0_held_na = -1e9*i(v.xdut.vprobe_i0)",
+        "echo \"i0_held_na = $&i0_held_na\"",
         *ngspice.OTA_DC_LINES,
         "ac lin 1 100 100",
         "let gain = db(v(outp) - v(outn)) - db(v(sp) - v(sn))",
@@ -90,34 +92,35 @@ def hold_deck(header_path, netlist, code):
 
 def trial_edges():
     """The clock edge after release at which each DAC bit below the MSB is first set."""
-    return {bit: WARM_UP + CLOCKS_PER_BIT * (BITS - 1 - bit) + 1 for bit in range(BITS - 1)}
+    return {bit: SYNC + WARM_UP + CLOCKS_PER_BIT * (BITS - 1 - bit) + 1 for bit in range(BITS - 1)}
 
 
 def main():
     try:
         header_path, netlist, folder = ngspice.environment()
         search = ngspice.values(ngspice.run(folder, "search", search_deck(header_path, netlist)))
-        needed = ["cal_cycles", "ib_code", "reset_code", "cal_err", "i0_reset_na"] + [f"edge_b{bit}" for bit in range(BITS - 1)]
+        needed = ["cal_cycles", "ib_code", "reset_code", "cal_err", "i0_held_na"] + [f"edge_b{bit}" for bit in range(BITS - 1)]
         missing = [name for name in needed if name not in search]
         if missing:
             raise ngspice.SimulationError(f"the search deck printed no {', '.join(missing)}")
         code = int(search["ib_code"])
         held = ngspice.values(ngspice.run(folder, "hold", hold_deck(header_path, netlist, code)))
-        if "gain_db" not in held or "i0_reset_na" not in held:
-            raise ngspice.SimulationError("the hold deck printed no gain_db or i0_reset_na")
+        missing = [name for name in ("gain_db", "i0_held_na", "ota_dc_mv") if name not in held]
+        if missing:
+            raise ngspice.SimulationError(f"the hold deck printed no {', '.join(missing)}")
     except ngspice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     wrong_edges = sum(int(search[f"edge_b{bit}"]) != edge for bit, edge in trial_edges().items())
     wrong_edges += int(search["reset_code"]) != 32
-    match_pct = 100 * abs(held["i0_reset_na"] / search["i0_reset_na"] - 1)
+    match_pct = 100 * abs(held["i0_held_na"] / search["i0_held_na"] - 1)
     for name, value in [("gain_db", held["gain_db"]), ("cal_cycles", search["cal_cycles"]), ("ib_code", code),
                         ("cal_err", search["cal_err"]), ("port_order_errors", wrong_edges),
-                        ("i0_match_pct", match_pct), ("ota_dc_mv", held.get("ota_dc_mv", math.nan))]:
+                        ("i0_match_pct", match_pct), ("ota_dc_mv", held["ota_dc_mv"])]:
         print(f"{name} = {value:.6g}")
     if match_pct > I0_MATCH_PCT:
-        print(f"error: the decks' I0 at the reset code differ by {match_pct:.3g} %", file=sys.stderr)
+        print(f"error: the decks' I0 at the found code differ by {match_pct:.3g} %", file=sys.stderr)
         return 1
     return 0
 

@@ -8,7 +8,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import MeasureError, data, expfit, law, loop, noise, settle, sinefit
+from . import MeasureError, data, expfit, law, loop, noise, runlog, settle, sinefit
 
 
 def expo(arguments):
@@ -61,9 +61,19 @@ def worst(arguments):
     return {arguments.name: law.worst(arguments.file, arguments.figures, arguments.lowest)}
 
 
+def solved(arguments):
+    if not arguments.log:
+        raise MeasureError("solved checks logs, and none was given with --log")
+    return {}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure", description=__doc__)
+    parser.add_argument("--log", type=Path, action="append", default=[],
+                        help="a run's log, refused when its operating point fell back to a transient")
     commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("solved", help="no figures, only the --log checks")
+    command.set_defaults(run=solved)
     command = commands.add_parser("expo", help="exponential fit of I0 against VD")
     command.add_argument("file", type=Path)
     command.set_defaults(run=expo)
@@ -104,6 +114,8 @@ def main(argv=None):
     command.set_defaults(run=worst)
     arguments = parser.parse_args(argv)
     try:
+        for log in arguments.log:
+            runlog.check(log)
         figures = arguments.run(arguments)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -25,12 +25,30 @@ module linexa_cal (
     logic       comp_meta;
 
     // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+    // rst_n asserts at once and is released on a clock edge, so every flop
+    // below leaves reset on the same edge whenever rst_n rises.
+    logic [1:0] reset_sync;
+    logic       run_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign run_n = reset_sync[1];
+
+    // ------------------------------------------------------------------------
     // Slot timing
     // ------------------------------------------------------------------------
-    // tick counts clock edges since reset release. Edges 1 to 8 are the
-    // warm-up slot, then each DAC bit has 8 edges, from edge 9 for the MSB.
-    // Within a bit slot the 4th edge ends the auto-zero and the 8th samples
-    // comp into comp_meta. The next slot's 1st edge writes the decision.
+    // tick counts clock edges since the synchroniser released the logic, two
+    // edges after rst_n rose. Edges 1 to 8 are the warm-up slot, then each
+    // DAC bit has 8 edges, from edge 9 for the MSB. Within a bit slot the
+    // 4th edge ends the auto-zero and the 8th samples comp into comp_meta.
+    // The next slot's 1st edge writes the decision.
     logic slot_start;
     logic auto_zero_end;
     logic last;
@@ -56,8 +74,8 @@ module linexa_cal (
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             tick      <= '0;
             trial     <= 6'b100000;
             ib_code   <= RESET_CODE;

@@ -86,7 +86,20 @@ def settling():
     write("settle_slow.txt", [(time, 1 - math.exp(-(time - 2e-6) / 3e-6) if time > 2e-6 else 0.0) for time, _ in rows])
 
 
+def logs():
+    # Two span-bench logs with the same figures: one solved by gmin stepping, one whose operating
+    # point at code 1 fell back to a transient, as ngspice reports it.
+    head = ["LINEXA span: untrimmed gain at every gain code", "Note: Starting dynamic gmin stepping",
+            "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+    fallback = ["Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"]
+    gains = [f"gain_c{code:02d} = {40 + 2 * code:.6f}" for code in range(16)]
+    text = lambda rows: "\n".join(rows) + "\n"
+    (CASES / "log_solved.txt").write_text(text(head + gains))
+    (CASES / "log_fallback.txt").write_text(text(head + gains[:2] + fallback + gains[2:]))
+
+
 if __name__ == "__main__":
+    logs()
     tone()
     spectra()
     loops()

@@ -62,7 +62,7 @@ class Loops(unittest.TestCase):
 
 class Trim(unittest.TestCase):
     def test_trial_edges(self):
-        self.assertEqual(trim.trial_edges(), {4: 17, 3: 25, 2: 33, 1: 41, 0: 49})
+        self.assertEqual(trim.trial_edges(), {4: 19, 3: 27, 2: 35, 1: 43, 0: 51})
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import unittest
 import unittest.mock
 from pathlib import Path
 
-from measure import MeasureError, data, law, loop, noise, settle, sinefit
+from measure import MeasureError, data, law, loop, noise, runlog, settle, sinefit
 from measure.__main__ import main
 
 CASES = Path(__file__).parent / "cases"
@@ -123,10 +123,6 @@ class Settling(unittest.TestCase):
             settle.settling_time(*read("settle_short.txt", 2), 2e-6, 0.001)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class Law(unittest.TestCase):
     def test_span_and_steps(self):
         figures = law.span(CASES / "span_law.txt")
@@ -190,3 +186,30 @@ class ToneAgainst(unittest.TestCase):
     def test_missing_reference(self):
         status, _ = self.run_tone("--against", str(CASES / "tone_reference.txt"), "held_gain_db")
         self.assertEqual(status, 1)
+
+
+class RunLog(unittest.TestCase):
+    def test_solved_log_passes(self):
+        runlog.check(CASES / "log_solved.txt")
+        self.assertEqual(main(["--log", str(CASES / "log_solved.txt"), "solved"]), 0)
+
+    def test_fallback_fails(self):
+        with self.assertRaises(MeasureError):
+            runlog.check(CASES / "log_fallback.txt")
+        self.assertEqual(runlog.fallbacks((CASES / "log_fallback.txt").read_text()),
+                         ["Note: Transient op started", "Note: Transient op finished successfully"])
+
+    def test_fallback_fails_a_figure_that_reads_well(self):
+        self.assertEqual(main(["span", str(CASES / "log_fallback.txt")]), 0)
+        self.assertEqual(main(["--log", str(CASES / "log_fallback.txt"), "span", str(CASES / "log_fallback.txt")]), 1)
+        self.assertEqual(main(["--log", str(CASES / "log_solved.txt"), "--log", str(CASES / "log_fallback.txt"), "solved"]), 1)
+
+    def test_missing_log_or_none_given(self):
+        with self.assertRaises(MeasureError):
+            runlog.check(CASES / "no_such_log.txt")
+        self.assertEqual(main(["--log", str(CASES / "no_such_log.txt"), "solved"]), 1)
+        self.assertEqual(main(["solved"]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
