@@ -3,6 +3,7 @@
 # ==============================================================================
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIG  := signoff/linexa.toml
 CORNER  ?= tt
 JOBS    ?= 8
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all channel check test cases layout $(BENCHES) clean
+.PHONY: all channel check test cases layout pictures $(BENCHES) clean
 
 all: cosim layout
 
@@ -28,6 +29,12 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+# Pictures of the drawn blocks for the datasheet, written by hand after a change
+pictures: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+	    $(PYTHON_EXE) tools/layout_png.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Main job: the whole channel at typical

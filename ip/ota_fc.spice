@@ -5,7 +5,7 @@
 * The output common mode is held at the gate voltage of a stacked NMOS diode,
 * so it follows the NMOS threshold of the gain stage and not the supply.
 
-.subckt ota_fc_core vdd vss inp inn outp outn ibias senp senn
+.subckt ota_fc_core vdd vss inp inn outp outn ibias senp senn vref
 
 * ------------------------------------------------------------------------------
 * Bias diode and unit copies
@@ -169,6 +169,6 @@ cw_cmd  cmd  vss 10f
 * OTA with the CMFB loop closed
 * ------------------------------------------------------------------------------
 * The core brings the CMFB sense gates out, so a bench can break that loop.
-.subckt ota_fc vdd vss inp inn outp outn ibias
-xcore vdd vss inp inn outp outn ibias outp outn ota_fc_core
+.subckt ota_fc vdd vss inp inn outp outn ibias vref
+xcore vdd vss inp inn outp outn ibias outp outn vref ota_fc_core
 .ends ota_fc

@@ -8,7 +8,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import MeasureError, data, expfit, law, loop, noise, runlog, settle, sinefit
+from . import MeasureError, band, data, expfit, law, loop, noise, runlog, settle, sinefit
 
 
 def expo(arguments):
@@ -29,7 +29,20 @@ def tone(arguments):
 
 def spectrum(arguments):
     frequencies, density = data.columns(arguments.file, 2)
-    return {arguments.name: 1e6 * noise.integrated_rms(frequencies, density, arguments.low, arguments.high)}
+    figures = {arguments.name: 1e6 * noise.integrated_rms(frequencies, density, arguments.low, arguments.high)}
+    if arguments.parts:
+        groups = []
+        for entry in arguments.group:
+            name, _, patterns = entry.partition("=")
+            if not name or not patterns:
+                raise MeasureError(f"a group is NAME=SUBSTRING[,SUBSTRING...], not {entry}")
+            groups.append((name, patterns.split(",")))
+        total, elements = noise.parts(arguments.parts)
+        for name, value in noise.breakdown(total, elements, groups).items():
+            figures[f"{arguments.name.removesuffix('_uvrms')}_{name}_uvrms"] = 1e6 * value
+    elif arguments.group:
+        raise MeasureError("--group needs --parts")
+    return figures
 
 
 def margin(arguments):
@@ -51,6 +64,11 @@ def margin(arguments):
 def settling(arguments):
     times = [settle.settling_time(*data.columns(path, 2), arguments.start, arguments.band) for path in arguments.files]
     return {arguments.name: 1e6 * max(times)}
+
+
+def edge(arguments):
+    edges = [band.lower_edge(*data.columns(path, 2), arguments.reference) for path in arguments.files]
+    return {arguments.name: max(edges)}
 
 
 def span(arguments):
@@ -90,6 +108,9 @@ def main(argv=None):
     command.add_argument("--low", type=float, default=1.0)
     command.add_argument("--high", type=float, default=1e3)
     command.add_argument("--name", default="vn_uvrms")
+    command.add_argument("--parts", type=Path, help="log with ngspice's per-element integrated input noise")
+    command.add_argument("--group", action="append", default=[], metavar="NAME=SUBSTRING[,SUBSTRING...]",
+                         help="elements whose names contain a substring, printed as one figure")
     command.set_defaults(run=spectrum)
     command = commands.add_parser("loop", help="worst phase margin over break points, voltage and current runs in pairs")
     command.add_argument("files", type=Path, nargs="+")
@@ -101,6 +122,11 @@ def main(argv=None):
     command.add_argument("--band", type=float, required=True)
     command.add_argument("--name", default="settle_us")
     command.set_defaults(run=settling)
+    command = commands.add_parser("band", help="highest lower band edge over gain sweeps, columns: frequency gain_db")
+    command.add_argument("files", type=Path, nargs="+")
+    command.add_argument("--reference", type=float, required=True, help="in-band frequency the edge is taken against")
+    command.add_argument("--name", default="edge_hz")
+    command.set_defaults(run=edge)
     command = commands.add_parser("span", help="span and steps of the gain law, from gain_c00 to gain_c15 of a log")
     command.add_argument("file", type=Path)
     command.set_defaults(run=span)

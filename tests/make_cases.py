@@ -86,6 +86,37 @@ def settling():
     write("settle_slow.txt", [(time, 1 - math.exp(-(time - 2e-6) / 3e-6) if time > 2e-6 else 0.0) for time, _ in rows])
 
 
+def bands():
+    # Gain sweeps of 56 dB in band: one first-order high-pass at 0.5 Hz, one with two poles at 0.3 Hz
+    # (edge 0.3 / sqrt(sqrt(2) - 1) = 0.4661 Hz), one whose sweep starts above its edge, and one garbled.
+    frequencies = [10 ** (k / 20) for k in range(-40, 50)]
+    def high_pass(corner, order):
+        return [(f, 56 + order * 20 * math.log10(f / corner / math.hypot(1, f / corner))) for f in frequencies]
+    write("band_onepole.txt", high_pass(0.5, 1))
+    write("band_twopole.txt", high_pass(0.3, 2))
+    write("band_short.txt", [row for row in high_pass(0.5, 1) if row[0] > 2])
+    rows = [" ".join(f"{value:.12e}" for value in row) for row in high_pass(0.5, 1)]
+    rows[10] = rows[10].split()[0] + " nan"
+    (CASES / "band_garbled.txt").write_text("\n".join(rows) + "\n")
+
+
+def noise_parts():
+    # ngspice's integrated-noise print: two pair devices with components, a folding sink, a resistor,
+    # and a total equal to their root-sum-square (5, 3, 2 and 1 uV give sqrt(39) uV).
+    # Names are joined with dots as under ngbehavior=hsa, and one line uses underscores as without it.
+    lines = ["Title: LINEXA noise", "inoise_total = " + f"{math.sqrt(39) * 1e-6:.9e}",
+             "inoise_total.m.xdut.xccia.xota.xcore.xmip1.msky130_fd_pr__pfet_01v8 = 4.000000e-06",
+             "inoise_total.m.xdut.xccia.xota.xcore.xmip1.msky130_fd_pr__pfet_01v8.1overf = 3.900000e-06",
+             "inoise_total.m.xdut.xccia.xota.xcore.xmip1.msky130_fd_pr__pfet_01v8.id = 8.000000e-07",
+             "inoise_total.m.xdut.xccia.xota.xcore.xmin1.msky130_fd_pr__pfet_01v8 = 3.000000e-06",
+             "inoise_total.m.xdut.xccia.xota.xcore.xmsp1.msky130_fd_nfet_01v8 = 3.000000e-06",
+             "inoise_total.m.xdut.xccia.xota.xcore.xmsp1.msky130_fd_nfet_01v8.id = 3.000000e-06",
+             "inoise_total.rnzp = 2.000000e-06", "inoise_total.rnzp.thermal = 2.000000e-06",
+             "inoise_total_rinp = 1.000000e-06"]
+    (CASES / "noise_parts.txt").write_text("\n".join(lines) + "\n")
+    (CASES / "noise_parts_short.txt").write_text("\n".join(lines[:-1]) + "\n")
+
+
 def logs():
     # Two span-bench logs with the same figures: one solved by gmin stepping, one whose operating
     # point at code 1 fell back to a transient, as ngspice reports it.
@@ -99,6 +130,8 @@ def logs():
 
 
 if __name__ == "__main__":
+    noise_parts()
+    bands()
     logs()
     tone()
     spectra()

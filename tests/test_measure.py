@@ -7,7 +7,7 @@ import unittest
 import unittest.mock
 from pathlib import Path
 
-from measure import MeasureError, data, law, loop, noise, runlog, settle, sinefit
+from measure import MeasureError, band, data, law, loop, noise, runlog, settle, sinefit
 from measure.__main__ import main
 
 CASES = Path(__file__).parent / "cases"
@@ -209,6 +209,75 @@ class RunLog(unittest.TestCase):
             runlog.check(CASES / "no_such_log.txt")
         self.assertEqual(main(["--log", str(CASES / "no_such_log.txt"), "solved"]), 1)
         self.assertEqual(main(["solved"]), 1)
+
+
+class NoiseParts(unittest.TestCase):
+    groups = [("pair", ["xcore.xmip", "xcore.xmin"]), ("sinks", ["xcore.xms"]), ("pseudo", ["rnz"])]
+
+    def test_groups_and_rest(self):
+        total, elements = noise.parts(CASES / "noise_parts.txt")
+        self.assertEqual(len(elements), 5)
+        figures = noise.breakdown(total, elements, self.groups)
+        self.assertAlmostEqual(figures["pair"], 5e-6, delta=1e-12)
+        self.assertAlmostEqual(figures["sinks"], 3e-6, delta=1e-12)
+        self.assertAlmostEqual(figures["pseudo"], 2e-6, delta=1e-12)
+        self.assertAlmostEqual(figures["rest"], 1e-6, delta=1e-12)
+
+    def test_parts_must_add_up(self):
+        with self.assertRaises(MeasureError):
+            noise.breakdown(*noise.parts(CASES / "noise_parts_short.txt"), self.groups)
+
+    def test_empty_group_or_missing_log(self):
+        with self.assertRaises(MeasureError):
+            noise.breakdown(*noise.parts(CASES / "noise_parts.txt"), self.groups + [("stage", ["xgain."])])
+        with self.assertRaises(MeasureError):
+            noise.parts(CASES / "no_such_log.txt")
+        with self.assertRaises(MeasureError):
+            noise.parts(CASES / "span_law.txt")
+
+    def test_command_line(self):
+        with unittest.mock.patch("sys.stdout", new_callable=io.StringIO) as out:
+            status = main(["noise", str(CASES / "noise_white.txt"), "--parts", str(CASES / "noise_parts.txt"),
+                           "--group", "pair=xcore.xmip,xcore.xmin", "--group", "pseudo=rnz"])
+        figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(float(figures["vn_pair_uvrms"]), 5.0, delta=1e-6)
+        self.assertAlmostEqual(float(figures["vn_rest_uvrms"]), math.sqrt(10), delta=1e-5)
+        self.assertEqual(main(["noise", str(CASES / "noise_white.txt"), "--group", "pair=xmip"]), 1)
+        self.assertEqual(main(["noise", str(CASES / "noise_white.txt"), "--parts", str(CASES / "noise_parts.txt"),
+                               "--group", "pair"]), 1)
+
+
+class Band(unittest.TestCase):
+    def test_one_pole(self):
+        self.assertAlmostEqual(band.lower_edge(*read("band_onepole.txt", 2), 100), 0.5, delta=0.005)
+
+    def test_two_poles(self):
+        self.assertAlmostEqual(band.lower_edge(*read("band_twopole.txt", 2), 100), 0.3 / math.sqrt(math.sqrt(2) - 1), delta=0.005)
+
+    def test_reference_sets_the_level(self):
+        frequencies, gains = read("band_onepole.txt", 2)
+        self.assertLess(band.lower_edge(frequencies, gains, 1.0), 0.5)
+
+    def test_sweep_too_short_or_reference_outside(self):
+        with self.assertRaises(MeasureError):
+            band.lower_edge(*read("band_short.txt", 2), 100)
+        with self.assertRaises(MeasureError):
+            band.lower_edge(*read("band_onepole.txt", 2), 1e6)
+        frequencies, gains = read("band_onepole.txt", 2)
+        with self.assertRaises(MeasureError):
+            band.lower_edge(frequencies[::-1], gains[::-1], 100)
+
+    def test_highest_edge_in_both_orders(self):
+        one, two = str(CASES / "band_onepole.txt"), str(CASES / "band_twopole.txt")
+        for files in ([one, two], [two, one]):
+            with self.subTest(files=files), unittest.mock.patch("sys.stdout", new_callable=io.StringIO) as out:
+                self.assertEqual(main(["band", *files, "--reference", "100"]), 0)
+                self.assertAlmostEqual(float(out.getvalue().split("=")[1]), 0.5, delta=0.005)
+
+    def test_garbled_or_missing_sweep(self):
+        for name in ("band_garbled.txt", "no_such_sweep.txt"):
+            self.assertEqual(main(["band", str(CASES / name), "--reference", "100"]), 1)
 
 
 if __name__ == "__main__":

@@ -7,10 +7,7 @@
 import pathlib
 
 UNITS = 100          # Cin in Cf units
-STAGES = 1           # back-to-back pseudo-resistor pairs per side
-CAP = "sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
-PFET = "sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58"
-NFET = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42"
+CAP = "sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1"
 RULE = "* " + "=" * 78
 LINE = "* " + "-" * 78
 
@@ -23,13 +20,13 @@ def network_side(tag, source, gate, output):
     lines = section(f"Input capacitor, {tag} side")
     lines += [f"XCI{tag}{k:<3d} {source} {gate} {CAP}" for k in range(UNITS)]
     lines += section(f"Feedback, {tag} side")
-    lines.append(f"XCF{tag}    {output} {gate} {CAP}  $ one unit, 40 dB")
-    nodes = [gate] + [f"r{tag}{k}" for k in range(1, STAGES)] + [output]
-    for k in range(STAGES):
-        left, right, centre = nodes[k], nodes[k + 1], f"c{tag}{k + 1}"
-        lines.append(f"XPA{tag}{k + 1} {left:<4} {centre} {centre} {centre} {PFET}")
-        lines.append(f"XPB{tag}{k + 1} {right:<4} {centre} {centre} {centre} {PFET}")
-        lines.append(f"XSW{tag}{k + 1} {left:<4} settle {right:<4} {centre} {NFET}")
+    lines += [
+        f"XCF{tag}    {output} {gate} {CAP}  $ one unit of 0.3 pF, 40 dB",
+        f"XPR{tag}    {gate} vpr     {output} {output} sky130_fd_pr__pfet_01v8 w=0.5 l=20 "
+        "ad=0.07  as=0.145 pd=0.78 ps=1.58  $ drain shared with the switch",
+        f"XSW{tag}    {gate} settleb {output} {output} sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 "
+        "ad=0.07  as=0.145 pd=0.78 ps=1.58  $ about 30 kohm on",
+    ]
     return lines
 
 
@@ -40,25 +37,46 @@ def main():
         RULE,
         "* Written by tools/gen_ccia.py; edit the script, not this file.",
         "*",
-        "* Each pseudo-resistor is one back-to-back PMOS pair in its own n-well tied",
-        "* to its gates and common source. At 70 C the zero-bias drain junctions, not",
-        "* the channels, set its value (about 1.1e12 ohm at ss). A chain of pairs",
-        "* would be higher, but its floating centre nodes leave no operating point at",
-        "* gmin = 1e-15. The settle switch spans the pair and sits in an isolated",
-        "* p-well tied to the pair's centre, so no junction on the OTA input is",
-        "* reverse biased and no leakage current runs through the pseudo-resistor.",
+        "* Each OTA input is held by one long PMOS pseudo-resistor to its output,",
+        "* whose gate sits a replica's VSG below vref, so its channel sets the DC",
+        "* path at cold corners (about 2e12 ohm at ss and 0 C). At 70 C the",
+        "* zero-biased drain junctions take over (about 1e12 ohm), so the feedback",
+        "* capacitor is 0.3 pF to keep the band's lower edge near 0.6 Hz there. The",
+        "* pseudo-resistor and the settle switch sit in one n-well tied to the output",
+        "* and share their drain on the OTA input, which halves the junction",
+        "* sidewall, the part that leaks at 70 C.",
         "",
-        ".subckt ccia_net vdd vss inp inn gp gn fbp fbn settle",
+        ".subckt ccia_net vdd vss inp inn gp gn fbp fbn settle ibias vref",
     ]
     out += network_side("p", "inp", "gp", "fbn")
     out += network_side("n", "inn", "gn", "fbp")
+    out += section("Settle inverter")
+    out += [
+        "XIP settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26",
+        "XIN settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+    ]
+    out += section("Gate bias of the pseudo-resistors")
+    out += [
+        "* A wide short PMOS diode at vref, the outputs' common-mode level, carries",
+        "* a few pA, so vpr sits where a long pseudo-resistor conducts about 5e-13 S.",
+        "* Its drains are shared between finger pairs, because at 70 C the sidewall",
+        "* leakage of a plain layout would be a tenth of the current.",
+        "XMC  mc   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 4 nA from the OTA bias",
+        "XND  mc   mc    vss vss sky130_fd_pr__nfet_01v8 w=20  l=1  ad=5.8   as=5.8   pd=40.6 ps=40.6  $ wide diode for a large ratio",
+        "XNS1 vpr  mc    ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ four long sinks in series, about 6 pA",
+        "XNS2 ns1  mc    ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "XNS3 ns2  mc    ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "XNS4 ns3  mc    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "XREP vpr  vpr   vref vref sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=33.6 as=36.4 pd=247 ps=252  $ 24 fingers, shared drains",
+    ]
     out += section("Wire loads")
     out += [
-        "cw_gp  gp  vss 10f  $ OTA input, about 100 um",
-        "cw_gn  gn  vss 10f",
-        "cw_inp inp vss 20f  $ across the Cin array, about 200 um",
-        "cw_inn inn vss 20f",
-        "cw_set settle vss 10f  $ settle line to two gates",
+        "cw_gp  gp  vss 20f  $ OTA input, about 200 um",
+        "cw_gn  gn  vss 20f",
+        "cw_inp inp vss 30f  $ across the Cin array, about 300 um",
+        "cw_inn inn vss 30f",
+        "cw_set settle vss 10f  $ settle line to the inverter",
+        "cw_vpr vpr vss 20f  $ bias line to both sides",
         "",
         ".ends ccia_net",
     ]
@@ -66,8 +84,8 @@ def main():
     out += [
         "* OTA outn feeds back to its inp node, so outp follows inp.",
         ".subckt ccia vdd vss inp inn outp outn ibias settle",
-        "xota vdd vss gp gn outp outn ibias ota_fc",
-        "xnet vdd vss inp inn gp gn outp outn settle ccia_net",
+        "xota vdd vss gp gn outp outn ibias vref ota_fc",
+        "xnet vdd vss inp inn gp gn outp outn settle ibias vref ccia_net",
         ".ends ccia",
     ]
     path = pathlib.Path(__file__).resolve().parent.parent / "ip" / "ccia.spice"
