@@ -7,31 +7,14 @@
 * I0 at every code. The servo steers that same pair, so its correction is a
 * fixed share of I0 and holds when the code changes.
 *
-* The three parts are separate subcircuits so that a testbench can break the
-* vcm line and the lpp and lpn lines for loop-gain probes. gain_stage only
-* wires them together.
+* gain_stage only wires the three parts together. The layout is flat, so a
+* loop probe breaks the vcm, lpp and lpn lines at the devices that read them.
 
 .subckt gain_stage vdd vss inp inn outp outn tail atail dtail ibias settle
 xcore  vdd vss inp inn outp outn tail atail dtail vcm vbn vbp vbc vsu lpp lpn
 +      gain_stage_core
 xcmfb  vdd vss ibias dtail vcm vbn vbp vbc vsu gain_stage_cmfb
 xservo vdd vss outp outn lpp lpn settle gain_stage_servo
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_outp  outp  vss 15f  $ to the next stage and the servo, about 150 um
-cw_outn  outn  vss 15f
-cw_tail  tail  vss 10f  $ pair well and aux cascode replica gate
-cw_dtail dtail vss 10f
-cw_atail atail vss 10f
-cw_vcm   vcm   vss 10f  $ CMFB diode to both sides, about 100 um
-cw_vbp   vbp   vss 20f  $ four cascode gates, about 200 um
-cw_vbn   vbn   vss 10f
-cw_vbc   vbc   vss 5f
-cw_vsu   vsu   vss 5f
-cw_lpp   lpp   vss 10f  $ servo capacitor to the aux gate
-cw_lpn   lpn   vss 10f
 
 .ends gain_stage
 
@@ -46,59 +29,83 @@ cw_lpn   lpn   vss 10f
 * ------------------------------------------------------------------------------
 * Pair and cascodes share one p-well tied to tail. inp pulls on outn, so the
 * gain outp - outn over inp - inn is positive.
-XM1A qn   inp tail tail sky130_fd_pr__nfet_01v8 w=64 l=1   nf=8 ad=10.44 as=10.44 pd=74.6  ps=74.6   $ IC 0.02 at 525 nA, same as the expo tail replica
-XM1B qp   inn tail tail sky130_fd_pr__nfet_01v8 w=64 l=1   nf=8 ad=10.44 as=10.44 pd=74.6  ps=74.6
-XM2A outn vbn qn   tail sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=5.8   as=5.8   pd=41.45 ps=41.45  $ same density as the pair, VDS tracks across codes
-XM2B outp vbn qp   tail sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=5.8   as=5.8   pd=41.45 ps=41.45
+XM1A1 qn   inp tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58  $ IC 0.02 at 525 nA, same as the expo tail replica
+XM1A2 qn   inp tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1A3 qn   inp tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1A4 qn   inp tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B1 qp   inn tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B2 qp   inn tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B3 qp   inn tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B4 qp   inn tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2A1 outn vbn  qn  tail sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same density as the pair, VDS tracks across codes
+XM2A2 outn vbn  qn  tail sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2B1 outp vbn  qp  tail sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2B2 outp vbn  qp  tail sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Row ends of the well, drawn as D A B B A B A A B D and D A B B A D
+XM1D1 tail tail tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58  $ dummy
+XM1D2 tail tail tail tail sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58  $ dummy
+XM2D1 tail tail tail tail sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ dummy
+XM2D2 tail tail tail tail sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ dummy
 
 * ------------------------------------------------------------------------------
 * Diode load
 * ------------------------------------------------------------------------------
 * The diode offset is corrected by a fixed current and not a share of I0,
 * so after a code change the servo's scaled correction misses it. Their area
-* keeps that miss small.
-XM3A outp outp dtail dtail sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ own p-well, IC 0.01 at IL, sets VGS 0.43 V
-XM3B outn outn dtail dtail sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* keeps that miss small. Drawn as D A B B A D in their own p-well.
+XM3A1 outp outp  dtail dtail sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ own p-well, IC 0.01 at IL, sets VGS 0.43 V
+XM3A2 outp outp  dtail dtail sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM3B1 outn outn  dtail dtail sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM3B2 outn outn  dtail dtail sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM3D1 dtail dtail dtail dtail sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ dummy
+XM3D2 dtail dtail dtail dtail sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ dummy
 
 * ------------------------------------------------------------------------------
-* PMOS sources, side p
+* PMOS sources and aux diodes
 * ------------------------------------------------------------------------------
 * Seven units copy the aux diode gp (7/16 of I0), and XMQP copies the CMFB
 * diode vcm (IL and the last I0/16). With eight units, a feed-forward a few
 * percent high from M4's mismatch exceeded I0/2 by more than IL at code 15,
 * the CMFB ran out of range and the output common mode rose to 1.42 V. XMQP
-* is drawn with eight times the unit's area for matching.
-XMSP1 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, L=4 for matching
-XMSP2 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP3 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP4 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP5 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP6 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP7 sp gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQP  sp vcm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XPQ
-XMKP  outp vbp sp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45  $ VSG 0.82 V at 545 nA, units keep 0.27 V at tt
+* is two units, so it has twice the unit's area.
+* The twenty units are drawn in two rows of ten between dummies, side n
+* placed where side p is in the other row.
+XMSP1 sp  gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, L=4 for matching
+XMSP2 sp  gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP3 sp  gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP4 sp  gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP5 sp  gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP6 sp  gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP7 sp  gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQP1 sp  vcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of XPQ with XMQP2
+XMQP2 sp  vcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGP  gpx gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ aux diode
+XMSN1 sn  gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN2 sn  gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN3 sn  gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN4 sn  gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN5 sn  gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN6 sn  gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN7 sn  gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQN1 sn  vcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQN2 sn  vcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGN  gnx gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
+XMSD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
+XMSD3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
+XMSD4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
 
 * ------------------------------------------------------------------------------
-* PMOS sources, side n
+* PMOS cascodes
 * ------------------------------------------------------------------------------
-XMSN1 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN2 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN3 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN4 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN5 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN6 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN7 sn gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQN  sn vcm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMKN  outn vbp sn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
-
-* ------------------------------------------------------------------------------
-* Aux diodes
-* ------------------------------------------------------------------------------
-* Cascoded like the sources, so the 1:8 ratio holds at every drain voltage.
-XMGP gpx gp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
-XMHP gp  vbp gpx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1/8 of the output cascode
-XMGN gnx gn  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHN gn  vbp gnx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The aux diodes are cascoded like the sources, so the 1:8 ratio holds at
+* every drain voltage.
+XMKP1 outp vbp sp  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ VSG 0.82 V at 545 nA, units keep 0.27 V at tt
+XMKP2 outp vbp sp  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMKN1 outn vbp sn  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMKN2 outn vbp sn  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMHP  gp   vbp gpx vdd sky130_fd_pr__pfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1/8 of the output cascode
+XMHN  gn   vbp gnx vdd sky130_fd_pr__pfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -171,8 +178,10 @@ XNK2 kn   kn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd
 XNU1 vsu  vsu  ku   ku   sky130_fd_pr__nfet_01v8 w=8 l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ own p-well, vsu 0.97 V
 XNU2 ku   ku   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * vbc copies the bias block's vcasc stack for the aux cascode.
-XNC1 vbc  vbc  kc   kc   sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-XNC2 kc   kc   vss  vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XNC1A vbc vbc  kc   kc   sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ own p-well, two units a diode
+XNC1B vbc vbc  kc   kc   sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNC2A kc  kc   vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNC2B kc  kc   vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * vbp sits 1.1 V below vdd, so the units keep 0.23 V or more at 545 nA from
 * ss at 0 C to ff at 70 C. A plain diode at IL (0.97 V) let them fall into
 * triode at ss, 1.7 V and code 15, and the output CM collapsed.
@@ -189,8 +198,10 @@ XPV  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 p
 * either way from its mismatch. The tail is 12IL, so each side can take 0 to
 * 12IL. The price is a rest offset of the pair that moves with the code, so
 * the output CM falls by about 60 mV from code 0 to code 15.
-XQS  vdm  dtail ct   vss sky130_fd_pr__nfet_01v8 w=16 l=1  nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  $ wide for headroom on the 2IL sink
-XQR  vcm  vref  ct   vss sky130_fd_pr__nfet_01v8 w=16 l=1  nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XQS1 vdm  dtail ct   vss sky130_fd_pr__nfet_01v8 w=8 l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide for headroom on the 2IL sink, drawn S R R S
+XQS2 vdm  dtail ct   vss sky130_fd_pr__nfet_01v8 w=8 l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQR1 vcm  vref  ct   vss sky130_fd_pr__nfet_01v8 w=8 l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQR2 vcm  vref  ct   vss sky130_fd_pr__nfet_01v8 w=8 l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPQ  vcmx vcm   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ area for matching, pole near 200 kHz
 XPQC vcm  vbp   vcmx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPD  vdm  vdm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balances the pair drains
@@ -229,9 +240,12 @@ XRN4 lpn  mn3 mn3 mn3 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.
 * common mode of lpp and lpn against the switches' charge as settle falls;
 * with none, that charge pulled both aux gates down, starved M4 and
 * collapsed the outputs. Two halves in anti-parallel balance the
-* bottom-plate parasitic.
-XCH1 lpp lpn sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF
-XCH2 lpn lpp sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF
+* bottom-plate parasitic. The kit's generator draws no side above 30 um, so
+* each half is two units, placed crosswise.
+XCH1A lpp lpn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3  $ 1.1 pF, 2.2 pF a half
+XCH1B lpp lpn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+XCH2A lpn lpp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+XCH2B lpn lpp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 XCGP lpp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 XCGN lpn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

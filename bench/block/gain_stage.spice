@@ -144,22 +144,9 @@ xli_l   i0c_l  i0c_l  vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.5
 cloadp_l outp_l 0 2p
 cloadn_l outn_l 0 2p
 
-* Wire loads of gain_stage, placed as in copy 1
 cw_idt_l   idt_l   0 20f
 cw_igs_l   igs_l   0 20f
 cw_iif_l   iif_l   0 20f
-cw_outp_l  outp_l  0 15f
-cw_outn_l  outn_l  0 15f
-cw_tail_l  tail_l  0 10f
-cw_dtail_l idt_l   0 10f
-cw_atail_l atail_l 0 10f
-cw_vcm_l   vcmb_l  0 10f
-cw_vbp_l   vbp_l   0 20f
-cw_vbn_l   vbn_l   0 10f
-cw_vbc_l   vbc_l   0 5f
-cw_vsu_l   vsu_l   0 5f
-cw_lpp_l   lppa_l  0 10f
-cw_lpn_l   lpna_l  0 10f
 
 .control
 set noaskquit
@@ -298,7 +285,7 @@ let ratio_ref = @m.xgain.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id]/@m.xgain.xcore
 set dvt = "$&dvt"
 set tnow = "$&tnow"
 set ratio_ref = "$&ratio_ref"
-foreach unit xmsp1 xmsp2 xmsp3 xmsp4 xmsp5 xmsp6 xmsp7 xmsp8 xmqp
+foreach unit xmsp1 xmsp2 xmsp3 xmsp4 xmsp5 xmsp6 xmsp7 xmqp1 xmqp2
   alter @m.xgain.xcore.{$unit}.msky130_fd_pr__pfet_01v8[delvto] = $dvt
 end
 option temp = $tnow
@@ -324,8 +311,8 @@ foreach code 0 8 15
     end
   end
   op
-  let ida = @m.xgain.xcore.xm3a.msky130_fd_pr__nfet_01v8[id]
-  let idb = @m.xgain.xcore.xm3b.msky130_fd_pr__nfet_01v8[id]
+  let ida = @m.xgain.xcore.xm3a1.msky130_fd_pr__nfet_01v8[id] + @m.xgain.xcore.xm3a2.msky130_fd_pr__nfet_01v8[id]
+  let idb = @m.xgain.xcore.xm3b1.msky130_fd_pr__nfet_01v8[id] + @m.xgain.xcore.xm3b2.msky130_fd_pr__nfet_01v8[id]
   let imb = abs(ida - idb)/(ida + idb)
   let vo = v(outp) - v(outn)
   echo imbalance_c{$code} = $&imb
@@ -346,11 +333,12 @@ set gac1k = "$&gac1k"
 * ------------------------------------------------------------------------------
 * settle is high from the start, falls at tset, and the code steps at tstep.
 * The tone gain is fitted over the 20 whole periods after the step.
-save v(outp) v(outn) v(inp) v(inn) @m.xgain.xcore.xm3a.msky130_fd_pr__nfet_01v8[id]
-+    @m.xgain.xcore.xm3b.msky130_fd_pr__nfet_01v8[id]
+save v(outp) v(outn) v(inp) v(inn)
++    @m.xgain.xcore.xm3a1.msky130_fd_pr__nfet_01v8[id] @m.xgain.xcore.xm3a2.msky130_fd_pr__nfet_01v8[id]
++    @m.xgain.xcore.xm3b1.msky130_fd_pr__nfet_01v8[id] @m.xgain.xcore.xm3b2.msky130_fd_pr__nfet_01v8[id]
 tran 2u 20.2m 0 5u
-let ida = @m.xgain.xcore.xm3a.msky130_fd_pr__nfet_01v8[id]
-let idb = @m.xgain.xcore.xm3b.msky130_fd_pr__nfet_01v8[id]
+let ida = @m.xgain.xcore.xm3a1.msky130_fd_pr__nfet_01v8[id] + @m.xgain.xcore.xm3a2.msky130_fd_pr__nfet_01v8[id]
+let idb = @m.xgain.xcore.xm3b1.msky130_fd_pr__nfet_01v8[id] + @m.xgain.xcore.xm3b2.msky130_fd_pr__nfet_01v8[id]
 let imbt = abs(ida - idb)/(ida + idb)
 meas tran imb_step_max max imbt from=0.2m to=20.2m
 meas tran imb_step_end find imbt at=20.2m
