@@ -173,7 +173,12 @@ XNV2 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 * vref is near the dtail target, so the output CM is vref plus the load
 * diode's VGS at IL plus the CMFB pair's rest offset (1.04 V at tt).
 XNR  vref vref vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.57 V, copy of the bias block's vcn diode
-XNK1 vbn  vbn  kn   kn   sky130_fd_pr__nfet_01v8 w=1 l=4    ad=0.29  as=0.29  pd=2.58 ps=2.58  $ own p-well, vbn 1.08 V
+* vbn falls with both diodes' VGS while the pair's sources follow the fixed
+* input level, so the pair's VDS shrinks at ff and 70 C. At w=1 l=4 it was
+* 81 mV there, the pair's gds took 0.57 dB from the gain and the stage read
+* 0.34 dB under its ratio. At w=0.42 l=16 it is 155 mV at ff_hot and the
+* cascode keeps 0.26 V.
+XNK1 vbn  vbn  kn   kn   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ own p-well, vbn 1.17 V at tt
 XNK2 kn   kn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNU1 vsu  vsu  ku   ku   sky130_fd_pr__nfet_01v8 w=8 l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ own p-well, vsu 0.97 V
 XNU2 ku   ku   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -281,7 +281,7 @@ set far [channel {vdd tail inp inn qn qp vbn outn outp dtail vbp sp sn}]
 row up [expr {$far + 2.5 + 9.57}]
 set wells {
     acs  {{xmap n 8 1 {gp lpn acs}} {xman n 8 1 {gn lpp acs}}}
-    kn   {{xnk1 n 1 4 {vbn vbn kn}}}
+    kn   {{xnk1 n 0.42 16 {vbn vbn kn}}}
     ku   {{xnu1 n 8 2 {vsu vsu ku}}}
     kc   {{xnc1a n 8 1 {vbc vbc kc}} {xnc1b n 8 1 {vbc vbc kc}}}
     outp {{xsp n 5 0.5 {outp settle lpp}}}
