@@ -3,8 +3,9 @@
 # ==============================================================================
 """The loops bench: double injection at one break point of each loop, at gain codes 0, 8 and 15."""
 
+import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from measure import MeasureError, data, loop
@@ -14,9 +15,23 @@ BENCH = Path(__file__).resolve().parent
 STOP_HZ = "1g"
 
 
+@dataclass(frozen=True)
+class Readers:
+    """The MOS devices of the part that read the broken net at their gate, with a drain or source on channel.
+
+    part is the instance of that part in the break's subcircuit, and channel names nets inside it. Where
+    the part is a subcircuit of the netlist (the schematic), the break is made inside it. Where it is not
+    (an extracted, flat layout), its nets are PART_NET in the break's subcircuit and the break is made there.
+    count is the number of such devices, the same in both.
+    """
+    part: str
+    channel: tuple
+    count: int
+
+
 @dataclass
 class Break:
-    """One break point: the probe in subckt on net moves the forward instances to the probe's far side.
+    """One break point: the probe in subckt on net moves the forward instances, or Readers, to the probe's far side.
 
     A differential loop is broken in both halves and driven in antiphase (sign -1 on the second). The
     sweep starts at start, above the sub-hertz poles of the servo and pseudo-resistors for every loop
@@ -45,17 +60,45 @@ def breaks():
     loops.append(Break("ota_cmfb", "pm_cmfb_deg", "ota_fc", [("outp", ["xcore:8"]), ("outn", ["xcore:9"])], [1, 1]))
 
     # Gain stage: CMFB at its vcm line and the servo at its lpp and lpn lines, at codes 0, 8 and 15.
-    # The PMOS sources' gm grows with I0, so the loop gains do too. At code 0 the slow servo's DC
-    # loop gain is the stage gain, below one, so it may have no crossing.
+    # The breaks sit at the gates that read each line: the four vcm copies on the PMOS sources, and the
+    # aux pair's gate on each hold node. The PMOS sources' gm grows with I0, so the loop gains do too.
+    # At code 0 the slow servo's DC loop gain is the stage gain, below one, so it may have no crossing.
+    vcm = Readers("xcore", ("sp", "sn"), 4)
     for code in (0, 8, 15):
-        loops.append(Break(f"stage_cmfb_c{code:02d}", "pm_cmfb_deg", "gain_stage", [("vcm", ["xcore"])],
+        loops.append(Break(f"stage_cmfb_c{code:02d}", "pm_cmfb_deg", "gain_stage", [("vcm", vcm)],
                            settings={"gain_code": code}))
         for settle in (0, 1):
             loops.append(Break(f"servo_settle{settle}_c{code:02d}", "pm_servo_deg", "gain_stage",
-                               [("lpp", ["xcore"]), ("lpn", ["xcore"])], [1, -1],
-                               {"gain_code": code, "settle_level": settle}, below_one=code == 0,
+                               [("lpp", Readers("xcore", ("gn",), 1)), ("lpn", Readers("xcore", ("gp",), 1))],
+                               [1, -1], {"gain_code": code, "settle_level": settle}, below_one=code == 0,
                                start="0.1m" if settle == 0 else "1"))
     return loops
+
+
+def resolve(text, item):
+    """item with every Readers point turned into the device pins that it names in this netlist."""
+    points, subckts = [], set()
+    for net, forward in item.points:
+        subckt = item.subckt
+        if isinstance(forward, Readers):
+            body = ngspice.subckt_body(text, subckt)[0]
+            line = re.search(rf"(?im)^{re.escape(forward.part)}\s+(.*)$", body)
+            words = [word for word in line[1].split("$")[0].split() if "=" not in word] if line else []
+            inner = words[-1] if words else None
+            if inner and re.search(rf"(?im)^\.subckt\s+{re.escape(inner)}\s", text):
+                positions = [index for index, node in enumerate(words[:-1]) if node.lower() == net.lower()]
+                if len(positions) != 1:
+                    raise ngspice.SimulationError(f"{forward.part} in {subckt} has {len(positions)} pins on {net}")
+                subckt, net = inner, ngspice.ports(text, inner)[positions[0]]
+                channel = forward.channel
+            else:
+                channel = tuple(f"{forward.part}_{name}" for name in forward.channel)
+            forward = ngspice.readers(text, subckt, net, channel, forward.count)
+        points.append((net, forward))
+        subckts.add(subckt)
+    if len(subckts) != 1:
+        raise ngspice.SimulationError(f"{item.name}: the break points fall in {', '.join(sorted(subckts))}")
+    return replace(item, subckt=subckts.pop(), points=points)
 
 
 def probe_tags(loops):
@@ -67,8 +110,7 @@ def probe_tags(loops):
     return tags
 
 
-def probed(netlist, tags):
-    text = ngspice.circuit(netlist)
+def probed(text, tags):
     for (subckt, net, forward), tag in tags.items():
         text = ngspice.insert_probe(text, subckt, net, list(forward), tag)
     params = " ".join(f"probe_v_{tag}=0 probe_i_{tag}=0" for tag in tags.values())
@@ -80,6 +122,8 @@ CHAINS = {
     "ccia":       [(None, "xdut", "linexa"), ("linexa", "xccia", "ccia")],
     "ota_fc":     [(None, "xdut", "linexa"), ("linexa", "xccia", "ccia"), ("ccia", "xota", "ota_fc")],
     "gain_stage": [(None, "xdut", "linexa"), ("linexa", "xgain", "gain_stage")],
+    "gain_stage_core": [(None, "xdut", "linexa"), ("linexa", "xgain", "gain_stage"),
+                        ("gain_stage", "xcore", "gain_stage_core")],
 }
 
 
@@ -117,8 +161,10 @@ def control(text, loops, tags):
 
 
 def deck(header_path, netlist, loops):
+    text = ngspice.circuit(netlist)
+    loops = [resolve(text, item) for item in loops]
     tags = probe_tags(loops)
-    circuit = "\n".join([probed(netlist, tags), (BENCH / "fixture.spice").read_text(), (BENCH / "levels.spice").read_text()])
+    circuit = "\n".join([probed(text, tags), (BENCH / "fixture.spice").read_text(), (BENCH / "levels.spice").read_text()])
     return "\n".join([
         "LINEXA loops: double injection at every break point",
         f".include {header_path}", circuit,

@@ -79,6 +79,35 @@ def insert_probe(text, subckt, net, forward, tag):
     return text[:body.start()] + "\n".join(lines) + text[body.end():]
 
 
+MOS = re.compile(r"(?i)fet|mos")
+
+
+def readers(text, subckt, gate, channel, count):
+    """The MOS devices in subckt with their gate on gate and a drain or source on a net of channel.
+
+    They are chosen by their terminals alone, since an extracted netlist renumbers its devices and
+    may list a drain as the source. A device line is an instance with four nodes, drain, gate, source
+    and body, before a model named as a MOS. Returns NAME:2 entries for insert_probe, and fails unless
+    exactly count devices are found.
+    """
+    body = subckt_body(text, subckt)[0]
+    gate, channel, found = gate.lower(), {net.lower() for net in channel}, []
+    for line in body.split("\n")[1:-1]:
+        words = line.split("$")[0].split()
+        if not words or words[0][0] not in "xXmM":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) != 5 or not MOS.search(nodes[4]):
+            continue
+        drain, gate_net, source = (node.lower() for node in nodes[:3])
+        if gate_net == gate and (drain in channel or source in channel):
+            found.append(f"{words[0]}:2")
+    if len(found) != count:
+        raise SimulationError(f"{subckt} has {len(found)} devices with their gate on {gate} and a channel on "
+                              f"{' or '.join(sorted(channel))}, not {count}")
+    return found
+
+
 def ports(text, subckt):
     """The port names of subckt, in order."""
     header = re.search(rf"(?im)^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text)

@@ -39,6 +39,65 @@ class Probe(unittest.TestCase):
             ngspice.insert_probe(NETLIST, "nokit_cell", "a", ["xcore"], "t")
 
 
+SCHEMATIC = """
+.subckt part vdd vss vcm lp
+m1 s1 g1 vdd vdd pfet
+x2 s1 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 $ reads vcm
+x3 vdd vcm s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4
+x4 vcmx vcm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+x5 s1 lp a a sky130_fd_pr__nfet_01v8 w=8 l=1
+.ends part
+.subckt stage vdd vss
+xa vdd vss vcm lpp part
+xb vcm lpp vss ref
+.ends stage
+"""
+
+EXTRACTED = """
+.subckt stage vdd vss
+X0 xa_s1 vcm vdd vdd sky130_fd_pr__pfet_01v8 ad=0.58 w=2 l=4
+X1 vdd vcm xa_s2 vdd sky130_fd_pr__pfet_01v8 ad=0.58 w=2 l=4
+X2 xa_vcmx vcm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+X3 xa_s1 lpp xa_a xa_a sky130_fd_pr__nfet_01v8 w=8 l=1
+X4 lpp vss sky130_fd_pr__cap_mim_m3_1 l=22 w=22
+Cw0 vcm vss 1e-15
+.ends stage
+"""
+
+
+class Readers(unittest.TestCase):
+    def test_gates_on_the_net_with_a_channel_on_the_nodes(self):
+        self.assertEqual(ngspice.readers(SCHEMATIC, "part", "vcm", ("s1", "s2"), 2), ["x2:2", "x3:2"])
+        self.assertEqual(ngspice.readers(EXTRACTED, "stage", "VCM", ("xa_s1", "xa_s2"), 2), ["X0:2", "X1:2"])
+        self.assertEqual(ngspice.readers(EXTRACTED, "stage", "lpp", ("xa_s1",), 1), ["X3:2"])
+
+    def test_wrong_net_or_count_fails(self):
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.readers(EXTRACTED, "stage", "vcm", ("xa_s1", "xa_s2"), 3)
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.readers(EXTRACTED, "stage", "vcmx", ("xa_s1", "xa_s2"), 2)
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.readers(EXTRACTED, "stage", "vcm", ("s1", "s2"), 2)
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.readers(EXTRACTED, "nokit_stage", "vcm", ("xa_s1",), 1)
+
+    def test_break_in_the_part_or_in_the_flat_cell(self):
+        item = loops.Break("one", "pm_x", "stage", [("vcm", loops.Readers("xa", ("s1", "s2"), 2))])
+        inner = loops.resolve(SCHEMATIC, item)
+        self.assertEqual((inner.subckt, inner.points), ("part", [("vcm", ["x2:2", "x3:2"])]))
+        flat = loops.resolve(EXTRACTED, item)
+        self.assertEqual((flat.subckt, flat.points), ("stage", [("vcm", ["X0:2", "X1:2"])]))
+        with self.assertRaises(ngspice.SimulationError):
+            loops.resolve(EXTRACTED, loops.Break("two", "pm_x", "stage", [("vcm", loops.Readers("xa", ("s1",), 2))]))
+
+    def test_probe_moves_only_the_readers(self):
+        text = ngspice.insert_probe(EXTRACTED, "stage", "vcm", ["X0:2", "X1:2"], "t")
+        self.assertIn("X0 xa_s1 vcm_t vdd vdd", text)
+        self.assertIn("X1 vdd vcm_t xa_s2 vdd", text)
+        self.assertIn("X2 xa_vcmx vcm vdd vdd", text)
+        self.assertIn("Cw0 vcm vss 1e-15", text)
+
+
 class NodeName(unittest.TestCase):
     chain = [(None, "xdut", "outer"), ("outer", "xin", "inner")]
 
