@@ -87,8 +87,10 @@ class Readers(unittest.TestCase):
         self.assertEqual((inner.subckt, inner.points), ("part", [("vcm", ["x2:2", "x3:2"])]))
         flat = loops.resolve(EXTRACTED, item)
         self.assertEqual((flat.subckt, flat.points), ("stage", [("vcm", ["X0:2", "X1:2"])]))
+        renamed = loops.resolve(SCHEMATIC, loops.Break("two", "pm_x", "stage", [("lpp", loops.Readers("xa", ("s1",), 1))]))
+        self.assertEqual((renamed.subckt, renamed.points), ("part", [("lp", ["x5:2"])]))
         with self.assertRaises(ngspice.SimulationError):
-            loops.resolve(EXTRACTED, loops.Break("two", "pm_x", "stage", [("vcm", loops.Readers("xa", ("s1",), 2))]))
+            loops.resolve(EXTRACTED, loops.Break("three", "pm_x", "stage", [("vcm", loops.Readers("xa", ("s1",), 2))]))
 
     def test_probe_moves_only_the_readers(self):
         text = ngspice.insert_probe(EXTRACTED, "stage", "vcm", ["X0:2", "X1:2"], "t")
