@@ -56,7 +56,6 @@ set busy [dict create]
 
 proc row {dir edge} {
     global row stubs
-    set row(dir) $dir
     set row(edge) $edge
     set row(sign) [expr {$dir eq "up" ? 1 : -1}]
     set row(far) $edge
@@ -81,7 +80,7 @@ proc fet {name type w l x nets} {
     set far [expr {$cy - $s * $half}]
     if {$s * ($far - $row(far)) < 0} {set row(far) $far}
 
-    # Short devices carry their drain and source lines out past the gate line
+    # Below l=0.9 the drain and source lines move out, clear of the gate line
     set stripe [expr {$l / 2.0 + 0.145}]
     set line [expr {max($stripe, 0.6)}]
     foreach side {-1 1} net [list $left $right] {
@@ -176,7 +175,7 @@ proc channel {nets {start 1.2}} {
             dict lappend busy $net $t
         }
         if {[llength $xs] < 2} {error "no terminal on the $net track"}
-        rect metal3 [expr {min([tcl::mathfunc::min {*}$xs] - 0.19)}] [expr {$t - 0.17}] \
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$t - 0.17}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$t + 0.17}]
     }
     set stubs {}
