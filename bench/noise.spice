@@ -50,7 +50,7 @@ noise v(outp, outn) vsig dec 20 1 1k 1
 setplot noise1
 wrdata noise_in.txt inoise_spectrum
 setplot noise2
-print all
+print all > noise_parts.txt
 .endc
 
 .end

@@ -66,9 +66,12 @@ the README's table of results.
    * - DR-7
      - The kit's default gmin shunts the 1e13 ohm pseudo-resistors.
      - serious
-     - gmin of 1e-15 in every simulation, pseudo-resistors of 2.4e12 ohm
-       or more at ss 70 C, every operating-point bench prints the OTA input
-       DC level against its output common mode and fails above 10 mV.
+     - gmin of 1e-15 in every simulation, every operating-point bench
+       prints the OTA input DC level against its output common mode and
+       fails above 10 mV. The 2.4e12 ohm at ss 70 C that the plan asked
+       for was not reached: the pseudo-resistors' drain junctions give
+       about 1.0e12 ohm a side there (band bench), so Cin was raised to
+       30 pF to keep their noise at about 1 uVrms (DR-17, DR-19).
      - rows ota_dc_span, ota_dc_psrr, ota_dc_noise_tt, ota_dc_noise_ss70,
        ota_dc_trim, ota_dc_loops
    * - DR-8
@@ -89,8 +92,9 @@ the README's table of results.
        later gain_set.
      - minor
      - gain_code follows gain_set through a mux on done.
-     - block bench of cur_comp (gain_set changed after the clock stopped);
-       the logic bench is not built yet
+     - not covered yet: the block bench of cur_comp holds gain_set at 10
+       and only shows gain_code taking it at done, and the logic bench that
+       changes gain_set with the clock stopped is not built yet
    * - DR-11
      - A stuck comparator rails the code and still raises done.
      - minor
