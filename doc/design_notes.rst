@@ -60,15 +60,18 @@ LINEXA design notes
    pair's centre node, so no diffusion on the OTA input sees the substrate.
 
 2.4 No operating point at ss_cold at some codes
-   At ss and 0 C each input pseudo-resistor pair with its switch is about
-   3.4e14 ohm, set by junction leakage, so the OTA input nodes have about
-   3e-15 S to the rest of the circuit, the order of gmin. With the bias
-   block feeding the OTA, ngspice's gmin and source stepping fail at two or
-   three of the 16 codes of the span bench and fall back to a transient
-   operating point with the bias block not started (-82 dB). With an ideal
-   OTA bias, or with 1e12 ohm across each pair, every code converges, but
-   1e12 ohm would move the high-pass corner at ff_hot. Larger gminsteps,
-   srcsteps and itl1, and mid-corner nodesets, did not help. This is open.
+   At ss and 0 C each input pseudo-resistor pair with its switch was about
+   3.4e14 ohm, set by junction leakage, so the OTA input nodes had about
+   3e-15 S to the rest of the circuit, the order of gmin. ngspice's gmin and
+   source stepping failed at two or three of the 16 codes of the span bench
+   and fell back to a transient operating point with the bias block not
+   started (-82 dB). Larger gminsteps, srcsteps and itl1, and mid-corner
+   nodesets, did not help. Each OTA input is now held by a PMOS
+   pseudo-resistor (w=0.5 l=20) whose gate sits a replica's VSG below the
+   output common mode (section 2.7), about 2.3e12 ohm a side at ss and 0 C.
+   The span bench at ss_cold then converged at every code on the schematic
+   (codes 0 to 15, 29.04 dB span), and the band bench printed 2.26e12 ohm
+   at ss_cold, 4.95e12 ohm at tt and 0.97e12 ohm at ff_hot.
 
 2.5 Mirror ratios from width and fingers
    In this kit w=5 nf=10 carries five times one w=0.5 finger, not ten. Every
@@ -79,6 +82,72 @@ LINEXA design notes
    The first PMOS cascode gate left 0.15 V on the top sources, which could
    not then deliver the CMFB's current. The gate now comes from two stacked
    long PMOS diodes.
+
+2.7 Gate bias of the pseudo-resistors
+   The pseudo-resistor's gate comes from a PMOS diode (w=240 l=0.5, 24
+   fingers with shared drains) that carries about 6 pA from vref, cut
+   down from the OTA's bias by a long PMOS copy, a wide NMOS diode and four
+   long NMOS sinks in series. Replicas of l=0.15 and l=0.25 tracked the
+   long device badly: with the same bias the pseudo-resistor read 1.6e13
+   ohm at ss and 0 C but 2.0e12 ohm at ff and 70 C (l=0.25), or was cut off
+   at cold corners (l=0.15). At l=0.5 the ratio holds within a factor of
+   three from ss at 0 C to ff at 70 C (block test, outside the project).
+   A pfet_01v8 of w=0.42 l=20 stops at ss with a negative pclm, so the
+   pseudo-resistor is w=0.5.
+
+2.8 Well of the pseudo-resistor
+   In this kit the p+ drain of a PMOS leaks almost only along its sidewall
+   away from the gate: a w=0.42 drain with pd=1.42 gives 6.1e11 ohm at 70 C
+   at ss, tt and ff, and one whose perimeter is the gate edge alone gives
+   1.5e14 ohm. The pseudo-resistor and the PMOS settle switch therefore
+   share their drain on the OTA input, which leaves about 0.56 um of that
+   sidewall and about 1e12 ohm at 70 C.
+   The first cut tied both n-wells to vref, so that the junctions led to a
+   quiet node and did not set the band's lower edge. At ff_hot the
+   junctions then carried nine tenths of the DC path to vref, which left
+   the OTA's DC feedback factor near 0.1 and the input common mode 6.1 mV
+   from the output common mode (band bench, schematic). The wells now sit
+   on the outputs, so the junctions are part of the feedback path, and Cf
+   was raised from 0.1 pF to 0.3 pF (Cin 30 pF) to keep the band's lower
+   edge from the input amplifier near 0.6 Hz at 70 C. The larger Cin also
+   lowers the OTA's noise referred to the input, because its input pair's
+   capacitance is a smaller share of the total.
+
+2.9 Pseudo-resistors silent in .noise
+   The pseudo-resistor at its operating point showed 3.7 uV/rtHz at 1 mHz
+   at tt where 4kTR gives 270 uV/rtHz (block test with 1 pF on its drain),
+   so the kit's models leave it and the junctions beside it silent. The
+   noise bench adds 4kT G a side from the pseudo-resistor's gds and the gbd
+   of it and the settle switch, read at the operating point, as a resistor
+   shorted by a 0 V source whose current a CCCS copies onto the OTA input.
+   The figures in section 2.10 include it.
+
+2.10 Folding sinks' flicker noise
+   With the new input network the noise bench at tt read 4.49 uVrms, of
+   which the folding sinks gave 3.84 uVrms, almost all flicker. Their
+   flicker current goes as 1/L^2 at a fixed current, so each sink unit is
+   now two l=20 devices in series, as are the sink diode and the copies
+   that share its gate. The noise bench then read 2.99 uVrms at tt and
+   3.17 uVrms at ss and 70 C (schematic input amplifier, extracted gain
+   stage), and the span bench at ss_cold moved by 0.02 dB at code 8.
+
+   The noise bench prints each group's share, integrated from 1 Hz to
+   1 kHz and referred to the input, in uVrms. The table below lists the
+   runs with stacked sinks at tt and at ss and 70 C, and the run before at
+   tt.
+
+   ====================  ============  ============  =============
+   Group                 tt, before    tt            ss and 70 C
+   ====================  ============  ============  =============
+   Input pair            1.59          1.59          1.64
+   Folding sinks         3.84          1.88          1.90
+   PMOS sources          1.49          1.49          1.51
+   Pseudo-resistors      0.43          0.44          0.85
+   Electrode resistors   0.58          0.58          0.62
+   Gain stage            0.32          0.33          0.34
+   Rest                  0.15          0.21          0.20
+   Total                 4.49          2.99          3.17
+   ====================  ============  ============  =============
 
 3. Gain stage
 -------------
