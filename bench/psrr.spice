@@ -28,8 +28,8 @@ foreach code 0 8 15
   alterparam ac_supply = 0
   alterparam ac_signal = 1
   reset
-  op
   if $code = 8
+    op
     let ota_dc_mv = 1000*abs((v(xdut.xccia.gp) + v(xdut.xccia.gn))/2 - (v(xdut.ap) + v(xdut.an))/2)
     echo "ota_dc_mv = $&ota_dc_mv"
   end
