@@ -28,8 +28,8 @@ set numdgt=15
 foreach code 0 8 15
   alterparam gain_code = $code
   reset
-  op
   if $code = 8
+    op
     let ota_dc_mv = 1000*abs((v(xdut.xccia.gp) + v(xdut.xccia.gn))/2 - (v(xdut.ap) + v(xdut.an))/2)
     echo "ota_dc_mv = $&ota_dc_mv"
     let g_p = @m.xdut.xccia.xnet.xprp.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xccia.xnet.xprp.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xccia.xnet.xswp.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xccia.xnet.xswp.msky130_fd_pr__pfet_01v8[gbd]
