@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all channel check test cases layout pictures $(BENCHES) clean
+.PHONY: all channel check test cases layout pictures crossings $(BENCHES) clean
 
 all: cosim layout
 
@@ -47,6 +47,18 @@ channel: cosim layout
 # ------------------------------------------------------------------------------
 $(filter-out channel,$(BENCHES)): cosim layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI, one bench a block
+# ------------------------------------------------------------------------------
+CROSSINGS      := ss_cold,ff_hot_low,tt_rhigh_clow,tt_rlow_chigh
+CROSSING_BENCH := expo span band loops trim startup
+
+crossings: cosim layout
+	for bench in $(CROSSING_BENCH); do \
+	    $(SIGNOFF) sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	        --out build/crossings/$$bench || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests
