@@ -1,8 +1,9 @@
-LINEXA expo: I0 against VD of the exponential transconductor
+LINEXA expo: I0 against VP of the exponential transconductor
 * ==============================================================================
-* expo.spice -- DC sweep of VD, exponential fit
+* expo.spice -- DC sweep of the tap voltage, exponential fit
 * ==============================================================================
-* The DAC sits at its reset code and the bias block gives vcasc. The tail is
+* The DAC sits at its reset code and the bias block gives vcasc and If. The
+* tap voltage comes through the string's output resistance. The tail is
 * loaded by a replica of the gain stage's input pair at the CCIA's output
 * common mode, so M3 and its cascode see the tail voltage of the real stage.
 
@@ -27,7 +28,7 @@ rib  vdd ib 1g
 * ------------------------------------------------------------------------------
 xbias vdd 0 il iota igs idt iif icmp vcasc bias
 xdac  vdd 0 ib vdd 0 0 0 0 0 x ib_dac
-xexpo vdd 0 vd x tail atail i0c 0 vcasc expo_gm
+xexpo vdd 0 vp iif x tail atail i0c 0 vcasc expo_gm
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -46,19 +47,22 @@ vcomp  i0c 0 0.9
 xlo  iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlg  igs  igs  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt  idt  idt  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlf  iif  iif  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlc  icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
-vsweep vd 0 0.9
+* About 30 kOhm of string and tap tree at code 8. The sweep runs past both
+* ends of the fitted range, 30 nA to 3 uA, at every corner.
+vsweep tap 0 0.1
+rtap   tap vp 30k
+btap8  tap8 0 v = 0.25*10/23*(temper + 273.15)/300.15
 
 .control
-dc vsweep 0.55 1.25 0.002
+dc vsweep -0.25 0.45 0.002
 let i0 = -i(vpair)
 wrdata expo_i0.txt i0
-meas dc i0_at_0v9 find i0 at=0.9
+meas dc i0_c08 find i0 when v(tap)=v(tap8)
 .endc
 
 .end

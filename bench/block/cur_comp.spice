@@ -33,9 +33,9 @@ LINEXA cur_comp: comparator on the transconductor, alone and in the trim loop
 + ib_code5 ib_code4 ib_code3 ib_code2 ib_code1 ib_code0 cal cmp_rst comp
 
 xbias   vdd  vss il iota igs idt iif icmp vcasc bias
-xstring vdd  vss vptat gain_code3 gain_code2 gain_code1 gain_code0 vd iif vd_string
+xstring vdd  vss vptat gain_code3 gain_code2 gain_code1 gain_code0 vp vd_string
 xdac    vdd  vss ib ib_code5 ib_code4 ib_code3 ib_code2 ib_code1 ib_code0 x ib_dac
-xexpo   vdd  vss vd x tail atail i0e cal vcasc expo_gm
+xexpo   vdd  vss vp iif x tail atail i0e cal vcasc expo_gm
 xcomp   vddc vss i0c il5 cal cmp_rst comp cur_comp
 
 * Ammeters

@@ -29,11 +29,11 @@ LINEXA gain_stage block testbench on the real tail
 * and ngspice falls back to a transient one that leaves the bias block
 * unsettled. The values are mid-corner and only start the solution.
 .nodeset v(outp)=1.0   v(outn)=1.0   v(xgain.lpp)=1.0 v(xgain.lpn)=1.0
-+        v(il)=0.5     v(iif)=0.65   v(vcasc)=0.8     v(vd)=0.95
++        v(il)=0.5     v(iif)=0.65   v(vcasc)=0.8     v(xexpo.vd)=0.95
 +        v(x)=0.42     v(tail)=0.45  v(idt)=0.6
 .nodeset v(outp_l)=1.0 v(outn_l)=1.0 v(lppa_l)=1.0    v(lpna_l)=1.0
 +        v(lppb_l)=1.0 v(lpnb_l)=1.0
-+        v(il_l)=0.5   v(iif_l)=0.65 v(vcasc_l)=0.8   v(vd_l)=0.95
++        v(il_l)=0.5   v(iif_l)=0.65 v(vcasc_l)=0.8   v(xexpo_l.vd)=0.95
 +        v(x_l)=0.42   v(tail_l)=0.45 v(idt_l)=0.6
 
 * ------------------------------------------------------------------------------
@@ -88,9 +88,9 @@ rinn  inns inn 1meg
 * Copy 1: blocks
 * ------------------------------------------------------------------------------
 xgain   vddg 0 inp inn outp outn tail atail idt igs settle gain_stage
-xstring vdd 0 vptat gc3 gc2 gc1 gc0 vd iif vd_string
+xstring vdd 0 vptat gc3 gc2 gc1 gc0 vp vd_string
 xdac    vdd 0 ib ib5 ib4 ib3 ib2 ib1 ib0 x ib_dac
-xexpo   vdd 0 vd x tailx atail i0c cal vcasc expo_gm
+xexpo   vdd 0 vp iif x tailx atail i0c cal vcasc expo_gm
 xbias   vdd 0 il iota igs idtx iif icmp vcasc bias
 vi0     tail tailx 0
 vil2    idt  idtx  0
@@ -134,9 +134,9 @@ vsni  lpnb_l lpna_l dc 0 ac 0 180
 ispi  0 lppa_l      dc 0 ac 0
 isni  0 lpna_l      dc 0 ac 0 180
 
-xstring_l vdd_l 0 vptat_l gc3 gc2 gc1 gc0 vd_l iif_l vd_string
+xstring_l vdd_l 0 vptat_l gc3 gc2 gc1 gc0 vp_l vd_string
 xdac_l    vdd_l 0 ib_l ib5 ib4 ib3 ib2 ib1 ib0 x_l ib_dac
-xexpo_l   vdd_l 0 vd_l x_l tail_l atail_l i0c_l cal vcasc_l expo_gm
+xexpo_l   vdd_l 0 vp_l iif_l x_l tail_l atail_l i0c_l cal vcasc_l expo_gm
 xbias_l   vdd_l 0 il_l iota_l igs_l idt_l iif_l icmp_l vcasc_l bias
 xlo_l   iota_l iota_l vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlc_l   icmp_l icmp_l vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
