@@ -34,7 +34,7 @@ XM4  atail ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1  ad=3.48  as=3.48  p
 XMPD if if vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ IC 0.05 at 20 nA
 XMPO vd if vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the diode
 
-XMR1 vd vd y  vp sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38  $ near M1 / 10 at If, same L, trims code 8 to 1 dB low
+XMR1 vd vd y  vp sky130_fd_pr__nfet_01v8 w=4.15 l=1 ad=1.2 as=1.2 pd=8.88 ps=8.88  $ near M1 / 10 at If, same L, trims code 8 to 1 dB low with Ib = ibref (32 + D) / 6
 XMR2 y  y  vp vp sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=15.7 as=15.7 pd=111 ps=111  $ copy of M3
 
 * ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import MeasureError, data, expfit, law, loop, noise, settle, sinefit
+from . import MeasureError, dac, data, expfit, law, loop, noise, settle, sinefit
 
 
 def expo(arguments):
@@ -57,6 +57,10 @@ def span(arguments):
     return law.span(arguments.file)
 
 
+def nonlinearity(arguments):
+    return dac.from_log(arguments.file, arguments.prefix, arguments.codes)
+
+
 def worst(arguments):
     return {arguments.name: law.worst(arguments.file, arguments.figures, arguments.lowest)}
 
@@ -94,6 +98,11 @@ def main(argv=None):
     command = commands.add_parser("span", help="span and steps of the gain law, from gain_c00 to gain_c15 of a log")
     command.add_argument("file", type=Path)
     command.set_defaults(run=span)
+    command = commands.add_parser("dnl", help="worst DNL and INL of a DAC, from PREFIX00 onwards in a log")
+    command.add_argument("file", type=Path)
+    command.add_argument("--prefix", default="ib_c")
+    command.add_argument("--codes", type=int, default=64)
+    command.set_defaults(run=nonlinearity)
     command = commands.add_parser("worst", help="lowest or highest of named figures of a log")
     command.add_argument("file", type=Path)
     command.add_argument("figures", nargs="+")

@@ -86,9 +86,27 @@ def settling():
     write("settle_slow.txt", [(time, 1 - math.exp(-(time - 2e-6) / 3e-6) if time > 2e-6 else 0.0) for time, _ in rows])
 
 
+def dac():
+    # 64 codes of 3.3 nA from 100 nA, with +0.3 LSB at code 32 and -0.45 LSB at code 8, so the worst
+    # DNL is -0.45 at code 8 (and +0.45 at 9). The same errors swapped between the two codes, the
+    # law falling with code, one code missing and one value garbled.
+    def log(errors, falling=False):
+        currents = [100e-9 + 3.3e-9 * (code + errors.get(code, 0.0)) for code in range(64)]
+        if falling:
+            currents.reverse()
+        return "".join(f"ib_c{code:02d} = {current:.9e}\n" for code, current in enumerate(currents))
+    (CASES / "dac_steps.txt").write_text(log({32: 0.3, 8: -0.45}))
+    (CASES / "dac_swapped.txt").write_text(log({32: -0.45, 8: 0.3}))
+    (CASES / "dac_falling.txt").write_text(log({32: 0.3, 8: -0.45}, falling=True))
+    text = log({32: 0.3, 8: -0.45})
+    (CASES / "dac_missing.txt").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("ib_c41")))
+    (CASES / "dac_garbled.txt").write_text(text.replace("ib_c41 = ", "ib_c41 = 1.3e-0x7"))
+
+
 if __name__ == "__main__":
     tone()
     spectra()
     loops()
     settling()
     laws()
+    dac()
