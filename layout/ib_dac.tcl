@@ -1,0 +1,298 @@
+# ==============================================================================
+# ib_dac.tcl -- Ib DAC, common-centroid unit array and switches
+# ==============================================================================
+load ib_dac -silent
+box 0 0 0 0
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+proc um {value} {return [format %.3fum $value]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Narrow vias for strips 0.44 um apart, on lines that run north or south
+proc via1v {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2v {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# m2 line from a via1 at (x, y1) to a via2 at (x, y2). A gate pad takes its
+# m1 wide and short, because the strips sit 0.145 um above it.
+proc riser {x y1 y2 {gate 0}} {
+    if {$gate} {
+        rect m1 [expr {$x - 0.16}] [expr {$y1 - 0.13}] [expr {$x + 0.16}] [expr {$y1 + 0.13}]
+        rect m2 [expr {$x - 0.14}] [expr {$y1 - 0.16}] [expr {$x + 0.14}] [expr {$y1 + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$y1 - 0.13}] [expr {$x + 0.13}] [expr {$y1 + 0.13}]
+    } else {
+        via1v $x $y1
+    }
+    rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
+    via2v $x $y2
+}
+
+# Tap strip: diffusion, contacts, li and, if asked, m1
+proc tap {diffusion x1 y1 x2 y2 {metal 1}} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    set contact [expr {$diffusion eq "psd" ? "psc" : "nsc"}]
+    rect $contact [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    rect li [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+    if {$metal} {
+        rect mcon [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+        rect m1 [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+    }
+}
+
+proc device {name type x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    eval magic::gencell sky130::sky130_fd_pr__${type} $name $args
+}
+
+proc pin {name x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c m3
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Unit array
+# ------------------------------------------------------------------------------
+# Point-symmetric about the unit of bit 0, so every bit, the fixed half (F)
+# and the reference (R) share one centroid. A to G are bits 5 to 0 and X is
+# a dummy inside the array. Rows are listed from the bottom, and a ring of
+# dummies (.) surrounds them.
+set map {
+    FAFAFAFAFAFAFAF
+    AFAFAFAFAFAFAFA
+    XBFBRBCBABRBCBR
+    XCDEDCBGBCDEDCX
+    RBCBRBABCBRBFBX
+    AFAFAFAFAFAFAFA
+    FAFAFAFAFAFAFAF
+}
+array set netof {F ib A s5 B s4 C s3 D s2 E s1 G s0 R ibref X vss}
+set order {vss ib s5 s4 s3 s2 s1 s0 ibref}
+
+set pitch   5.0
+set columns 17
+set width   [expr {$columns * $pitch}]
+set track   0.62
+
+set cells [list [string repeat . $columns]]
+foreach line $map {lappend cells ".${line}."}
+lappend cells [string repeat . $columns]
+set rows [llength $cells]
+
+# Unit w=2 l=4 with its gate contact on top: diffusion x 0 to 4.58 and
+# y 0.13 to 2.13, source and drain strips centred at x 0.145 and 4.435, gate
+# strip y 2.29 to 2.52. Each row's channel below it holds a tap strip and an
+# m2 track for every net of the row.
+set y 0.0
+for {set row 0} {$row < $rows} {incr row} {
+    set nets {vss}
+    foreach letter [split [lindex $cells $row] {}] {
+        if {[info exists netof($letter)]} {lappend nets $netof($letter)}
+    }
+    set rowtracks($row) {}
+    foreach net $order {
+        if {[lsearch $nets $net] >= 0} {lappend rowtracks($row) $net}
+    }
+    if {$row > 0} {
+        set stripy($row) $y
+        set y [expr {$y + 0.8}]
+    }
+    set y [expr {$y + 0.5 + $track * ([llength $rowtracks($row)] - 1) + 0.46}]
+    set rowy($row) $y
+    set y [expr {$y + 2.89}]
+}
+set top $y
+
+# Collectors: ibref on the left, the others on the right in track order
+set index 0
+foreach net [lrange $order 0 end-1] {
+    set collector($net) [expr {$width + 1.5 + 0.8 * $index}]
+    incr index
+}
+set collector(ibref) -2.0
+
+for {set row 0} {$row < $rows} {incr row} {
+    set ybase $rowy($row)
+    set letters [split [lindex $cells $row] {}]
+
+    for {set column 0} {$column < $columns} {incr column} {
+        device u${row}_${column} nfet_01v8 [expr {$column * $pitch}] $ybase \
+            w 2 l 4 nf 1 guard 0 topc 1 botc 0
+    }
+
+    # Tracks
+    set count 0
+    foreach net $rowtracks($row) {
+        set yt [expr {$ybase - 0.5 - $track * $count}]
+        set ytrack($net) $yt
+        if {$net eq "ibref"} {
+            rect m2 [expr {$collector(ibref) - 0.2}] [expr {$yt - 0.16}] $width [expr {$yt + 0.16}]
+        } else {
+            rect m2 -0.5 [expr {$yt - 0.16}] [expr {$collector($net) + 0.2}] [expr {$yt + 0.16}]
+        }
+        via2 $collector($net) $yt
+        incr count
+    }
+
+    # Sources and drains down to their tracks
+    set first -1
+    for {set column 0} {$column < $columns} {incr column} {
+        set letter [lindex $letters $column]
+        set x0 [expr {$column * $pitch}]
+        set drain vss
+        if {[info exists netof($letter)]} {set drain $netof($letter)}
+        foreach {dx net} [list 0.145 vss 4.435 $drain] {
+            set xs [expr {$x0 + $dx}]
+            rect m1 [expr {$xs - 0.16}] [expr {$ytrack($net) - 0.16}] [expr {$xs + 0.16}] [expr {$ybase + 0.3}]
+            via1 $xs $ytrack($net)
+        }
+        if {$letter eq "." || $letter eq "X"} {
+            # Dummy gate tied to its source
+            rect m1 [expr {$x0 + 0.03}] [expr {$ybase + 2.0}] [expr {$x0 + 0.45}] [expr {$ybase + 2.52}]
+        } else {
+            if {$first < 0} {set first $column}
+            set last $column
+        }
+    }
+
+    # Gate bus and its m2 line to the ibref collector
+    if {$first >= 0} {
+        rect m1 [expr {$first * $pitch + 0.31}] [expr {$ybase + 2.29}] \
+            [expr {$last * $pitch + 4.27}] [expr {$ybase + 2.52}]
+        set xv [expr {$first * $pitch + 0.8}]
+        via1 $xv [expr {$ybase + 2.405}]
+        rect m2 [expr {$collector(ibref) - 0.2}] [expr {$ybase + 2.275}] $xv [expr {$ybase + 2.535}]
+        via2 $collector(ibref) [expr {$ybase + 2.405}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Switches
+# ------------------------------------------------------------------------------
+# One slice a bit: XON and XOF steer the bit's units to ib or vdd, XIN and
+# XIP invert its code line. The upper m3 tracks carry the supplies, ib and
+# the bit lines from the array's collectors, in the collectors' order so that
+# no collector crosses another net's track. The lower tracks carry the code
+# line and the inverted code (bg), which joins the upper b track.
+set upper {vss ib s5 s4 s3 s2 s1 s0 vdd b}
+set index 0
+foreach net $upper {
+    set yup($net) [expr {-2.0 - 0.8 * $index}]
+    incr index
+}
+set ys    -12.5
+set ycode [expr {$ys - 1.0}]
+set ybg   [expr {$ys - 1.8}]
+set slice 9.0
+
+foreach bit {5 4 3 2 1 0} {
+    set x [expr {(5 - $bit) * $slice}]
+    set s s$bit
+    set start($s) $x
+
+    device xon$bit nfet_01v8 $x $ys w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+    device xof$bit nfet_01v8 [expr {$x + 1.5}] $ys w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+    device xin$bit nfet_01v8 [expr {$x + 3.2}] $ys w 0.5 l 0.15 nf 1 guard 0 topc 0 botc 1
+    device xip$bit pfet_01v8 [expr {$x + 4.8}] $ys w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+
+    # Sources and drains up, gates down
+    foreach {dx dy net} [list 0.145 1.1 $s  0.585 1.1 ib  1.645 1.1 $s  2.085 1.1 vdd \
+                             3.345 0.69 vss  3.785 0.69 b  5.125 1.1 vdd  5.565 1.1 b] {
+        riser [expr {$x + $dx}] [expr {$ys + $dy}] $yup($net)
+    }
+    foreach {dx dy y} [list 0.365 0.165 $ycode  1.865 0.165 $ybg  3.565 0.165 $ycode  5.345 0.18 $ycode] {
+        set xg [expr {$x + $dx}]
+        riser $xg [expr {$ys + $dy}] $y 1
+    }
+
+    # Inverted code from the b track down to the bg track
+    set xb [expr {$x + 2.6}]
+    via2v $xb $yup(b)
+    rect m2 [expr {$xb - 0.14}] $ybg [expr {$xb + 0.14}] $yup(b)
+    via2v $xb $ybg
+
+    # XIP's n-well and its tap on vdd
+    rect nwell [expr {$x + 4.6}] [expr {$ys - 0.2}] [expr {$x + 7.4}] [expr {$ys + 2.0}]
+    tap nsd [expr {$x + 6.4}] [expr {$ys + 0.3}] [expr {$x + 6.9}] [expr {$ys + 1.5}]
+    riser [expr {$x + 6.65}] [expr {$ys + 1.1}] $yup(vdd)
+
+    foreach y [list $yup(b) $ycode $ybg] {
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 7.0}] [expr {$y + 0.2}]
+    }
+    pin ib_code$bit [expr {$x - 0.3}] [expr {$ycode - 0.2}] [expr {$x + 0.3}] [expr {$ycode + 0.2}]
+}
+set start(vss) 0.0
+set start(ib)  0.0
+set start(vdd) 0.0
+
+# Upper tracks, each up its collector
+foreach net [lrange $upper 0 end-1] {
+    set y $yup($net)
+    if {$net eq "vdd"} {
+        set xend [expr {6 * $slice - 1.0}]
+    } else {
+        set xend [expr {$collector($net) + 0.2}]
+        rect m3 [expr {$collector($net) - 0.2}] [expr {$y - 0.2}] [expr {$collector($net) + 0.2}] $top
+    }
+    rect m3 [expr {$start($net) - 0.3}] [expr {$y - 0.2}] $xend [expr {$y + 0.2}]
+}
+rect m3 [expr {$collector(ibref) - 0.2}] -1.0 [expr {$collector(ibref) + 0.2}] $top
+
+# ------------------------------------------------------------------------------
+# Substrate ties
+# ------------------------------------------------------------------------------
+# A ring on vss around the array and the switches, a strip under the array,
+# and a strip in every row's channel. The NMOS bodies are the substrate, and
+# every n-diffusion stays within 15 um of a tap.
+set x1 -0.9
+set x2 [expr {$width + 0.5}]
+set y1 [expr {$ybg - 1.2}]
+set y2 [expr {$top + 0.9}]
+tap psd $x1 $y1 $x2 [expr {$y1 + 0.5}]
+tap psd $x1 -0.9 $x2 -0.4
+tap psd $x1 [expr {$y2 - 0.5}] $x2 $y2
+tap psd $x1 $y1 [expr {$x1 + 0.5}] $y2
+tap psd [expr {$x2 - 0.5}] $y1 $x2 $y2
+foreach row [array names stripy] {
+    tap psd $x1 $stripy($row) $x2 [expr {$stripy($row) + 0.5}] 0
+}
+via1 [expr {$x1 + 0.25}] [expr {$rowy(0) - 0.5}]
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+pin ibref [expr {$collector(ibref) - 0.2}] 0 [expr {$collector(ibref) + 0.2}] 1
+foreach net {vss ib vdd} {
+    pin $net -0.3 [expr {$yup($net) - 0.2}] 0.3 [expr {$yup($net) + 0.2}]
+}
+
+save ib_dac
+writeall force
+gds write ib_dac.gds
+quit -noprompt
