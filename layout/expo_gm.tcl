@@ -1,6 +1,8 @@
 # ==============================================================================
 # expo_gm.tcl -- exponential transconductor, one row over one channel
 # ==============================================================================
+# load would read and paint over a .mag left by an earlier build.
+file delete -force expo_gm.mag
 load expo_gm -silent
 box 0 0 0 0
 

@@ -1,6 +1,8 @@
 # ==============================================================================
 # ib_dac.tcl -- Ib DAC, common-centroid unit array and switches
 # ==============================================================================
+# load would read and paint over a .mag left by an earlier build.
+file delete -force ib_dac.mag
 load ib_dac -silent
 box 0 0 0 0
 
