@@ -93,7 +93,7 @@ proc device {name type x w l source drain} {
     drop [expr {$x + $xd}] $drain
 }
 
-# Gate strip of a wide unit: y centre and x span
+# Centre line of a unit's gate strip
 proc gatey {w} {
     global yr
     return [expr {$yr + $w + 0.405}]
