@@ -22,13 +22,16 @@ include tools/cosim.mk
 # Layout of the drawn blocks, one Magic script each
 # ------------------------------------------------------------------------------
 # Magic exits 0 when a script stops half way, so the GDS itself is the check.
+# Each block is drawn in an empty folder, because Magic's load would read a
+# .mag left by an earlier build and paint over it.
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
-	mkdir -p build/layout
-	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
-	test -s $@ || { cat build/layout/$*.log; exit 1; }
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > ../$*.log 2>&1
+	test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; exit 1; }
+	mv build/layout/$*/$*.gds $@
 
 # Pictures of the drawn blocks for the datasheet, written by hand after a change
 pictures: $(LAYOUTS)
