@@ -26,11 +26,37 @@ LINEXA design notes
    bias block starts from the il input alone.
 
 1.4 Uneven DAC step at the bit-3 carry
-   In the comparator bench at tt the I0 step from code 23 to 24 is 4.9 nA
-   and from 24 to 25 is 3.0 nA, about 0.6 LSB of differential
-   nonlinearity. The narrow single-finger units of bits 2 to 0 against the
-   8 um fingers of bits 5 to 3 are the likely cause, which has not been
-   confirmed. The trim residue stays within half an LSB, so this is open.
+   In the comparator bench at tt the I0 step from code 23 to 24 was 4.9 nA
+   and from 24 to 25 was 3.0 nA, about 0.6 LSB of differential
+   nonlinearity. The ib_dac bench (the DAC alone, 64 codes) read 0.31 LSB at
+   code 4 on the old DAC and 0.003 LSB at tt once every bit was built from
+   one w=2 l=4 unit, which confirms the unequal finger widths as the cause.
+   With mismatch the worst of twelve samples at the three corners is
+   0.39 LSB (extracted), the unit's 3.1 % sigma at the MSB carry.
+
+1.5 Reference in whole units
+   With the reference drawn as six units, Ib is ibref (32 + D)/6, 6.7 %
+   above the old ratio, and the expo bench's I0 at the code-8 tap fell from
+   242.7 to 232.7 nA at tt (-0.37 dB). Mr1 at w=4.15 instead of 4.4 brings
+   it back to 243.0 nA, and the span bench's code-8 error reads -0.99 dB.
+
+1.6 DAC unit area against start-up
+   The random DNL falls with the unit's area, but the reference line must
+   settle within the startup limit. After a 10 us supply ramp, ibref
+   settled to 1 mV in 58 us with w=2 l=4 units and in 222 us with w=4 l=8
+   (the DAC alone, schematic), so the unit stays at w=2 l=4.
+
+1.7 Stale cell hid a layout fault
+   Magic's load reads a .mag left in the build folder by an earlier build
+   and paints over it, so a patched script kept the old contacts and LVS
+   still passed. Each block is now drawn in an empty folder.
+
+1.8 Latch-up spacing in the drawn core
+   The DAC array with only an outer tap ring broke LU.2 (n-diffusion more
+   than 15 um from a p-tap), so every row's channel now holds a tap strip.
+   The transconductor's PMOS well with one n-tap broke LU.3 and now has
+   taps at both ends. A letter that meant both bit 2 and the dummy ring in
+   the DAC's map put every dummy drain on s2, which LVS found.
 
 2. Input amplifier
 ------------------
