@@ -38,10 +38,6 @@ cloadn outn 0 2p
 
 xdut vdd 0 inp inn outp outn tail atail dtail ibias settle gain_stage
 
-* Mid-corner guesses. Without them the schematic's operating point at ss,
-* 1.7 V and 0 C settles with every current off.
-.nodeset v(outp)=1.0 v(outn)=1.0 v(xdut.lpp)=1.0 v(xdut.lpn)=1.0
-
 * ------------------------------------------------------------------------------
 * Gain and operating point
 * ------------------------------------------------------------------------------

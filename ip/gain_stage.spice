@@ -14,7 +14,7 @@
 xcore  vdd vss inp inn outp outn tail atail dtail vcm vbn vbp vbc vsu lpp lpn
 +      gain_stage_core
 xcmfb  vdd vss ibias dtail vcm vbn vbp vbc vsu gain_stage_cmfb
-xservo vdd vss outp outn lpp lpn settle gain_stage_servo
+xservo vdd vss outp outn lpp lpn settle ibias gain_stage_servo
 
 .ends gain_stage
 
@@ -110,17 +110,17 @@ XMHN  gn   vbp gnx vdd sky130_fd_pr__pfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.5
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* With both outputs low the aux gates are low, M4 starves and the PMOS
-* sources get no current, which is a stable state. These pull each aux diode
-* into dtail, which sits at zero while the diode loads are off, until dtail
-* is within a body-raised threshold of vsu (outputs near 0.8 V, where the
-* aux pair runs). A device to the output conducted backwards in normal
-* operation, because gp sits below the output (0.72 V against 1.12 V at ss,
-* 0 C and code 8), and its conductance cost 3 dB at code 12 at ss_cold.
-* dtail stays near 0.6 V from corner to corner, so with the body on vss the
-* device stays off in both directions.
-XMUP gp vsu dtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum width, start-up only
-XMUN gn vsu dtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* With both outputs low the aux gates are low and M4's current has no path,
+* so the sources get only the CMFB's 12IL a side, while at code 15 the pair
+* takes 32IL a side and holds the outputs near vss. These give M4's current a
+* path into the aux diodes whenever acs sits low, so the feed-forward stays
+* 7/8 of I0/2 in every state and the start-up current follows the code. In
+* operation acs sits 0.5 V or more above vss, a body-raised threshold above
+* the reach of vsu, and what the devices pass still lands in the aux diodes.
+* Fed from dtail, as first drawn, they passed at most 2IL and left the
+* outputs at 0.03 V at code 15.
+XMUP gp vsu acs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum width, start-up only, 70 pA at ff_hot
+XMUN gn vsu acs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Aux pair
@@ -216,58 +216,64 @@ XPD  vdm  vdm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.
 * ==============================================================================
 * DC servo filter
 * ==============================================================================
-.subckt gain_stage_servo vdd vss outp outn lpp lpn settle
+.subckt gain_stage_servo vdd vss outp outn lpp lpn settle ibias
 
 * ------------------------------------------------------------------------------
-* Pseudo-resistors
+* Pseudo-resistors and settle switches
 * ------------------------------------------------------------------------------
-* Two anti-series NMOS pairs a side, each in its own p-well tied to its
-* middle node, give about 5e12 ohm at tt and 3e11 ohm at ff and 70 C. PMOS
-* pairs were not used, because their channel current at VGS = 0 is near
-* 1e14 ohm at tt and below their junction leakage at ss, so the hold nodes
-* would follow leakage.
-XRP1 outp mp1 mp1 mp1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRP2 mp2  mp1 mp1 mp1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRP3 mp2  mp3 mp3 mp3 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRP4 lpp  mp3 mp3 mp3 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRN1 outn mn1 mn1 mn1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRN2 mn2  mn1 mn1 mn1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRN3 mn2  mn3 mn3 mn3 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRN4 lpn  mn3 mn3 mn3 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Each hold node is held by one long PMOS to its output, in an n-well tied
+* to that output, so every junction on the hold node leaks to the output and
+* none to vss. At 70 C the drain junction sets the filter (about 6e11 ohm
+* for each um of sidewall that does not face a gate), so the pseudo-resistor
+* and the switch share one drain, which leaves 0.58 um of it. The NMOS
+* pairs this replaces fell to 6e10 ohm at ff and 70 C, and the servo put the
+* channel's lower band edge at 7.8 Hz at code 15.
+XRP lpp vsp     outp outp sky130_fd_pr__pfet_01v8 w=0.5 l=20   ad=0.073 as=0.145 pd=0.79 ps=1.58  $ 4e12 ohm at ss and 0 C, 2e13 ohm at ff and 70 C
+XSP lpp settleb outp outp sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.073 as=0.145 pd=0.79 ps=1.58  $ about 50 kohm on, l=0.25 so its gate contact clears the resistor's
+XRN lpn vsn     outn outn sky130_fd_pr__pfet_01v8 w=0.5 l=20   ad=0.073 as=0.145 pd=0.79 ps=1.58
+XSN lpn settleb outn outn sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.073 as=0.145 pd=0.79 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Settle inverter
+* ------------------------------------------------------------------------------
+XIP settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum, drives two small gates
+XIN settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Gate bias of the pseudo-resistors
+* ------------------------------------------------------------------------------
+* A wide short PMOS diode from each output carries a few pA, so its gate sits
+* where the long pseudo-resistor conducts about 1e-13 S whatever the output
+* level. At 70 C the replica's own drain junctions take part of the sink
+* current, so the pseudo-resistor weakens where the junctions on the hold
+* node grow.
+XMC1 mc  ibias mc1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ two long units in series, about 4 nA from IL
+XMC2 mc1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XND  mc  mc    vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2  $ wide diode for a large ratio to the sinks
+XNP  vsp mc    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 3 pA
+XNN  vsn mc    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XREPP vsp vsp outp outp sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5  $ 24 fingers, drains shared
+XREPN vsn vsn outn outn sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
 * ------------------------------------------------------------------------------
 * Hold capacitor
 * ------------------------------------------------------------------------------
 * The servo is differential, so most of the hold capacitance sits between
-* lpp and lpn, where 4.4 pF acts as 8.9 pF a side. In settle mode the output
-* common mode then sees 1 pF a side and not 10 pF, so the CMFB charges the
-* outputs at power-up within the startup limit. The 1 pF to vss holds the
-* common mode of lpp and lpn against the switches' charge as settle falls;
-* with none, that charge pulled both aux gates down, starved M4 and
-* collapsed the outputs. Two halves in anti-parallel balance the
-* bottom-plate parasitic. The kit's generator draws no side above 30 um, so
-* each half is two units, placed crosswise.
-XCH1A lpp lpn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3  $ 1.1 pF, 2.2 pF a half
-XCH1B lpp lpn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-XCH2A lpn lpp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-XCH2B lpn lpp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-XCGP lpp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
-XCGN lpn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* ------------------------------------------------------------------------------
-* Settle bypass
-* ------------------------------------------------------------------------------
-* In settle mode the hold capacitor loads the output through the switch, and
-* the fast loop crosses near 190 kHz at code 15. The switch is kept at a few
-* kohm so that its own pole (6 MHz) stays out of that loop.
-* The body is tied to the output side, so the junction to lpp holds each
-* hold node within a diode drop below its output. Once saturated, the
-* pseudo-resistors pass only about 1e-16 A at ss and 0 C, and any leakage
-* to vss (the solver's gmin included) then pulled both aux gates down and
-* starved M4. It is the same junction across the switch as before, so
-* nothing is added at the operating point, and with the switch on both ends
-* sit at one voltage, so the threshold has no body effect.
-XSP outp settle lpp outp sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 2.5 kohm at 1.7 V
-XSN outn settle lpn outn sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* lpp and lpn, where 11 pF acts as 22 pF a side. With the pseudo-resistors'
+* 1e12 ohm at ff and 70 C that keeps the servo's share of the band edge
+* near 0.2 Hz at code 15. In settle mode the output common mode then sees
+* only 1 pF a side, so the CMFB charges the outputs at power-up within the
+* startup limit. The 1 pF to vss holds the common mode of lpp and lpn
+* against the switches' charge as settle falls. The halves sit in
+* anti-parallel to balance the bottom-plate parasitic. The kit's generator
+* draws no side above 30 um, so each half is three units.
+XCH1A lpp lpn sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, 5.5 pF a half
+XCH1B lpp lpn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH1C lpp lpn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH2A lpn lpp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH2B lpn lpp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH2C lpn lpp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCGP  lpp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
+XCGN  lpn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends gain_stage_servo

@@ -63,58 +63,136 @@ proc row {dir edge} {
 }
 
 # One device with its ring's left side at x. nets: left stripe, gate, right
-# stripe. Returns the ring's right side, where the next device abuts.
-proc fet {name type w l x nets} {
+# stripe. w is the total width, split into nf fingers whose stripes
+# alternate left and right. Returns the ring's right side, where the next
+# device abuts.
+proc fet {name type w l x nets {nf 1}} {
     global row stubs
     lassign $nets left gate right
     set s $row(sign)
-    set half [expr {$type eq "n" ? $w / 2.0 + 0.785 : $w / 2.0 + 0.83}]
-    set gy [expr {$type eq "n" ? $w / 2.0 + 0.275 : $w / 2.0 + 0.32}]
-    set width [expr {$l + 1.43}]
+    set wf [expr {double($w) / $nf}]
+    set half [expr {$type eq "n" ? $wf / 2.0 + 0.785 : $wf / 2.0 + 0.83}]
+    set gy [expr {$type eq "n" ? $wf / 2.0 + 0.275 : $wf / 2.0 + 0.32}]
+    set step [expr {$l + 0.29}]
+    set width [expr {$nf * $step + 1.14}]
     set cx [expr {$x + $width / 2.0}]
     set cy [expr {$row(edge) - $s * $half}]
     set strap [expr {$s > 0 ? "viagt" : "viagb"}]
     box values [u $x] [u [expr {$cy - $half}]] [u $x] [u [expr {$cy - $half}]]
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf 1 \
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $wf l $l nf $nf \
         guard 1 $strap 100
     set far [expr {$cy - $s * $half}]
     if {$s * ($far - $row(far)) < 0} {set row(far) $far}
 
-    # Below l=0.9 the drain and source lines move out, clear of the gate line
-    set stripe [expr {$l / 2.0 + 0.145}]
-    set line [expr {max($stripe, 0.6)}]
-    foreach side {-1 1} net [list $left $right] {
-        via1 [expr {$cx + $side * $stripe}] $cy
-        if {$line > $stripe} {
-            rect metal2 [expr {$cx + $side * $stripe}] [expr {$cy - 0.13}] \
-                [expr {$cx + $side * $line}] [expr {$cy + 0.13}]
+    if {$nf == 1} {
+        # Below l=0.9 the drain and source lines move out, clear of the gate line
+        set stripe [expr {$l / 2.0 + 0.145}]
+        set line [expr {max($stripe, 0.6)}]
+        foreach side {-1 1} net [list $left $right] {
+            via1 [expr {$cx + $side * $stripe}] $cy
+            if {$line > $stripe} {
+                rect metal2 [expr {$cx + $side * $stripe}] [expr {$cy - 0.16}] \
+                    [expr {$cx + $side * $line}] [expr {$cy + 0.16}]
+            }
+            lappend stubs [list [expr {$cx + $side * $line}] $cy $net]
         }
-        lappend stubs [list [expr {$cx + $side * $line}] $cy $net]
+        via1 $cx [expr {$cy + $s * $gy}] h
+        lappend stubs [list $cx [expr {$cy + $s * $gy}] $gate]
+        # Below l=0.4 the unused gate contact's metal is under the minimum area
+        if {$l < 0.4} {patch metal1 $cx [expr {$cy - $s * $gy}] 0.21 0.115}
+        return [expr {$x + $width}]
     }
-    via1 $cx [expr {$cy + $s * $gy}] h
-    lappend stubs [list $cx [expr {$cy + $s * $gy}] $gate]
+
+    # Fingered diodes only: a metal1 bar joins the gate contacts on the
+    # channel side, and every right stripe rises into it
+    if {$gate ne $right} {error "$name: fingers are drawn as diodes only"}
+    set first [expr {$cx - ($nf - 1) * $step / 2.0}]
+    set last [expr {$cx + ($nf - 1) * $step / 2.0}]
+    set bar [expr {$cy + $s * $gy}]
+    rect metal1 [expr {$first - $l / 2.0 + 0.02}] [expr {$bar - 0.115}] \
+        [expr {$last + $l / 2.0 - 0.02}] [expr {$bar + 0.115}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$cx + ($k - $nf / 2.0) * $step}]
+        via1 $xs $cy
+        if {$k % 2} {
+            rect metal1 [expr {$xs - 0.115}] [expr {min($cy, $bar)}] \
+                [expr {$xs + 0.115}] [expr {max($cy, $bar)}]
+            lappend stubs [list $xs $cy $right]
+        } else {
+            lappend stubs [list $xs $cy $left]
+        }
+    }
     return [expr {$x + $width}]
 }
 
-# A run of abutting devices, each {name type w l nets}, whose joined guard
-# ring is tied to net by a metal1 strap along the row's edge.
+# A long pseudo-resistor and its short settle switch on one drain strip, so
+# the hold node's diffusion has no sidewall but its two ends. The generator
+# shares no strip between two lengths, so both are drawn without rings and
+# overlap on the shared contact column. The well and its taps belong to the
+# ringed devices on either side, so no diffusion is 15 um from a tap. nets:
+# source, resistor gate, hold node, switch gate. Returns where the next
+# ring may start.
+proc shared {names x nets} {
+    global row stubs
+    lassign $names resistor switch
+    lassign $nets source gate hold clock
+    set s $row(sign)
+    set cy [expr {$row(edge) - $s * 1.08}]
+    set gy 0.57
+    # Centres: l=20 and l=0.25 gates 0.29 um apart, cells placed by their n-well
+    set c1 [expr {$x + 0.6 + 10.29}]
+    set c2 [expr {$c1 + 10.0 + 0.29 + 0.125}]
+    box values [u [expr {$c1 - 10.47}]] [u [expr {$cy - 0.75}]] [u [expr {$c1 - 10.47}]] [u [expr {$cy - 0.75}]]
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $resistor w 0.5 l 20 nf 1 guard 0
+    box values [u [expr {$c2 - 0.595}]] [u [expr {$cy - 0.75}]] [u [expr {$c2 - 0.595}]] [u [expr {$cy - 0.75}]]
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $switch w 0.5 l 0.25 nf 1 guard 0
+
+    # The switch's gate line leaves to the right, clear of the hold node's
+    set left [expr {$c1 - 10.145}]
+    set middle [expr {$c1 + 10.145}]
+    set right [expr {$c2 + 0.27}]
+    foreach xs [list $left $middle $right] net [list $source $hold $source] {
+        via1 $xs $cy
+        lappend stubs [list $xs $cy $net]
+    }
+    via1 $c1 [expr {$cy + $s * $gy}] h
+    lappend stubs [list $c1 [expr {$cy + $s * $gy}] $gate]
+    patch metal1 $c2 [expr {$cy - $s * $gy}] 0.21 0.115
+    set tap [expr {$right + 0.75}]
+    rect metal1 [expr {$c2 - 0.145}] [expr {$cy + $s * $gy - 0.115}] [expr {$tap + 0.16}] [expr {$cy + $s * $gy + 0.115}]
+    via1 $tap [expr {$cy + $s * $gy}] h
+    lappend stubs [list $tap [expr {$cy + $s * $gy}] $clock]
+    return [expr {$tap + 0.6}]
+}
+
+# A run of abutting devices, each {name type w l nets ?nf?} or a shared
+# pair {names pair {} {} nets}, whose joined guard ring is tied to net by a
+# metal1 strap along the row's edge.
 proc run {x net devices} {
     global row stubs
     set start $x
     set far $row(edge)
     set last {}
+    set well [lindex $devices 0 1]
     foreach device $devices {
-        lassign $device name type w l nets
+        lassign $device name type w l nets nf
+        if {$type eq "pair"} {
+            set x [shared $name $x $nets]
+            set last {}
+            continue
+        }
+        if {$nf eq ""} {set nf 1}
+        set wf [expr {double($w) / $nf}]
         # Rings of unequal height would meet at corners their contacts do
         # not share, so such neighbours stand 0.5 um apart.
-        if {$last ne "" && $last != $w} {set x [expr {$x + 0.5}]}
-        set last $w
-        set x [fet $name $type $w $l $x $nets]
-        set half [expr {$type eq "n" ? $w / 2.0 + 0.785 : $w / 2.0 + 0.83}]
+        if {$last ne "" && $last != $wf} {set x [expr {$x + 0.5}]}
+        set last $wf
+        set x [fet $name $type $w $l $x $nets $nf]
+        set half [expr {$type eq "n" ? $wf / 2.0 + 0.785 : $wf / 2.0 + 0.83}]
         if {2 * $half > abs($far - $row(edge))} {set far [expr {$row(edge) - 2 * $row(sign) * $half}]}
     }
     # One n-well under a PMOS run, so its short devices leave no gaps
-    if {$type eq "p"} {
+    if {$well eq "p"} {
         rect nwell [expr {$start - 0.4}] [expr {min($far, $row(edge)) - 0.4}] \
             [expr {$x + 0.4}] [expr {max($far, $row(edge)) + 0.4}]
     }
@@ -210,8 +288,9 @@ proc mim {name w ox oy top bottom dir} {
 # Edge bus
 # ------------------------------------------------------------------------------
 set ports {vdd vss inp inn outp outn tail atail dtail ibias settle}
-bus 1.0 [concat $ports {ct nb vbp vref kn ku kc vdm vcm acs vbc gp gn vsu vbn sp sn gpx gnx lpp lpn}]
-set x0 25.0
+bus 1.0 [concat $ports {settleb ct nb vbp vref kn ku kc vdm vcm acs vbc gp gn vsu sp sn gpx gnx
+    vsp vsn vbn lpp lpn}]
+set x0 27.1
 
 # ------------------------------------------------------------------------------
 # Row 1: CMFB tail mirror
@@ -238,7 +317,7 @@ run $x0 vss [list \
     [list xqs1 n 8 1 {vdm dtail ct}] [list xqr1 n 8 1 {vcm vref ct}] \
     [list xqr2 n 8 1 {vcm vref ct}] [list xqs2 n 8 1 {vdm dtail ct}] \
     [list xmac n 6 0.5 {acs vbc atail}] \
-    [list xmup n 0.42 2 {gp vsu dtail}] [list xmun n 0.42 2 {gn vsu dtail}]]
+    [list xmup n 0.42 2 {gp vsu acs}] [list xmun n 0.42 2 {gn vsu acs}]]
 set far [channel {vss nb ct vbp vref kn ku kc vdm dtail vcm acs vbc atail gp gn vsu}]
 
 # ------------------------------------------------------------------------------
@@ -275,18 +354,13 @@ set far [channel {vdd tail inp inn qn qp vbn outn outp dtail vbp sp sn}]
 # ------------------------------------------------------------------------------
 # Row 4: small wells
 # ------------------------------------------------------------------------------
-# aux pair (acs), replica diodes (kn, ku, kc), settle switches (outp, outn)
-# and the side-p pseudo-resistor pairs (mp1, mp3), each well tied as drawn.
+# aux pair (acs) and replica diodes (kn, ku, kc), each well tied as drawn.
 row up [expr {$far + 2.5 + 9.57}]
 set wells {
     acs  {{xmap n 8 1 {gp lpn acs}} {xman n 8 1 {gn lpp acs}}}
     kn   {{xnk1 n 0.42 16 {vbn vbn kn}}}
     ku   {{xnu1 n 8 2 {vsu vsu ku}}}
     kc   {{xnc1a n 8 1 {vbc vbc kc}} {xnc1b n 8 1 {vbc vbc kc}}}
-    outp {{xsp n 5 0.5 {outp settle lpp}}}
-    outn {{xsn n 5 0.5 {outn settle lpn}}}
-    mp1  {{xrp1 n 0.42 8 {outp mp1 mp1}} {xrp2 n 0.42 8 {mp1 mp1 mp2}}}
-    mp3  {{xrp3 n 0.42 8 {mp2 mp3 mp3}} {xrp4 n 0.42 8 {mp3 mp3 lpp}}}
 }
 set x [expr {$x0 + 1.6}]
 set splits {}
@@ -296,7 +370,7 @@ foreach {net devices} $wells {
     set x [expr {$x + 2.2}]
 }
 island $x0 [expr {$x - 0.6}] [lrange $splits 0 end-1]
-set far [channel {vdd acs gp gn lpn lpp vbn kn vsu ku vbc kc outp outn settle mp1 mp2 mp3}]
+set far [channel {vdd acs gp gn lpn lpp vbn kn vsu ku vbc kc}]
 
 # ------------------------------------------------------------------------------
 # Rows 5 and 6: PMOS source units, facing each other
@@ -335,38 +409,66 @@ run $x0 vdd [list \
 set far [channel {vdd sp sn gp gn vcm gpx ibias nb vref}]
 
 # ------------------------------------------------------------------------------
-# Row 7: IL copies, aux and CMFB cascodes, side-n pseudo-resistors
+# Row 7: IL copies, aux and CMFB cascodes, servo pseudo-resistors
 # ------------------------------------------------------------------------------
-row up [expr {$far + 0.8 + 5.66}]
+# Each side's replica, pseudo-resistor and settle switch share one n-well
+# tied to their output. The hold nodes' tracks lie side by side, here and
+# in the edge bus, next to quiet bias lines, and settleb runs next to vdd.
+# A settleb track beside lpp alone (9 fF against 0.2 fF to lpn) left 2.7 mV
+# of output offset as settle fell and 14 mV after a step to code 15. An
+# output track, or a replica gate that follows the output, beside each hold
+# node fed about 1 % of the output back through the servo at code 15. The replica is drawn in two halves of twelve
+# fingers, one either side of the pseudo-resistor, whose ends are 21 um
+# apart and each need a well tap within 15 um.
+row up [expr {$far + 0.8 + 11.66}]
 set x [run $x0 vdd {
     {xpc3 p 2 8 {vbn ibias vdd}} {xpc4 p 2 8 {vbc ibias vdd}} {xpc5 p 2 8 {vsu ibias vdd}}
     {xmhp p 4 0.5 {gp vbp gpx}} {xmhn p 4 0.5 {gn vbp gnx}}
     {xpq p 4 4 {vcmx vcm vdd}} {xpqc p 4 0.5 {vcm vbp vcmx}}}]
-set left [expr {$x + 5.5}]
-set x [run [expr {$left + 1.6}] mn1 {
-    {xrn1 n 0.42 8 {outn mn1 mn1}} {xrn2 n 0.42 8 {mn1 mn1 mn2}}}]
-set split [expr {$x + 1.1}]
-set x [run [expr {$x + 2.2}] mn3 {
-    {xrn3 n 0.42 8 {mn2 mn3 mn3}} {xrn4 n 0.42 8 {mn3 mn3 lpn}}}]
-island $left [expr {$x + 1.6}] $split
+set x [run [expr {$x + 2.5}] outp {
+    {xrepp1 p 120 0.5 {outp vsp vsp} 12} {{xrp xsp} pair {} {} {outp vsp lpp settleb}}
+    {xrepp2 p 120 0.5 {outp vsp vsp} 12}}]
+run [expr {$x + 2.5}] outn {
+    {xrepn1 p 120 0.5 {outn vsn vsn} 12} {{xrn xsn} pair {} {} {outn vsn lpn settleb}}
+    {xrepn2 p 120 0.5 {outn vsn vsn} 12}}
+set far [channel {settleb vdd outp vsp vsn outn ibias vbc vsu gp gn vbp gpx gnx vcmx vcm vbn lpp lpn}]
+
+# ------------------------------------------------------------------------------
+# Row 8: pseudo-resistor bias and settle inverter
+# ------------------------------------------------------------------------------
+row up [expr {$far + 0.8 + 11.57}]
+set x [run $x0 vss {
+    {xnd n 160 1 {vss mc mc} 16} {xnp n 0.5 20 {vsp mc vss}} {xnn n 0.5 20 {vsn mc vss}}
+    {xin n 0.42 0.15 {settleb settle vss}}}]
+run [expr {$x + 3.0}] vdd {
+    {xmc1 p 0.5 20 {mc ibias mc1}} {xmc2 p 0.5 20 {mc1 ibias vdd}}
+    {xip p 0.84 0.15 {settleb settle vdd}}}
 
 # Hold capacitors, lower row, wired down into this row's channel
-set row7 [array get row]
-set capa [expr {$row(edge) + 1.2 + $pitch * 18 + 2.5}]
-mim xch1a 23.3 [expr {$x0 + 12.58}] [expr {$capa + 11.85}] lpp lpn down
-mim xch2a 23.3 [expr {$x0 + 40.74}] [expr {$capa + 11.85}] lpn lpp down
-mim xcgp  22   [expr {$x0 + 68.0}] [expr {$capa + 11.2}]  lpp vss down
-channel {vdd ibias vbn vbc vsu gp gn vbp gpx gnx vcmx vcm outn mn1 mn2 mn3 lpn lpp vss}
+set tracks8 {vss settleb settle vdd mc mc1 vsp vsn ibias lpp lpn}
+set capa [expr {$row(edge) + 1.2 + $pitch * ([llength $tracks8] - 1) + 2.5}]
+# Column centres keep the generator's 4.86 um between plates
+set column {15.93 50.79 85.65 116.51}
+proc at {k} {
+    global x0 column
+    return [expr {$x0 + [lindex $column $k]}]
+}
+mim xch1a 30 [at 0] [expr {$capa + 15.2}] lpp lpn down
+mim xch2a 30 [at 1] [expr {$capa + 15.2}] lpn lpp down
+mim xch1c 30 [at 2] [expr {$capa + 15.2}] lpp lpn down
+mim xcgp  22 [at 3] [expr {$capa + 11.2}] lpp vss down
+channel $tracks8
 
 # ------------------------------------------------------------------------------
 # Hold capacitors, upper row
 # ------------------------------------------------------------------------------
-# XCH1 and XCH2 sit crosswise, so each half has one unit in each row.
-set capb [expr {$capa + 23.7 + 2.0}]
-row up [expr {$capb + 23.7}]
-mim xch2b 23.3 [expr {$x0 + 12.58}] [expr {$capb + 11.85}] lpn lpp up
-mim xch1b 23.3 [expr {$x0 + 40.74}] [expr {$capb + 11.85}] lpp lpn up
-mim xcgn  22   [expr {$x0 + 68.0}] [expr {$capb + 11.2}]  lpn vss up
+# Each half has units in both rows.
+set capb [expr {$capa + 30.4 + 2.0}]
+row up [expr {$capb + 30.4}]
+mim xch2b 30 [at 0] [expr {$capb + 15.2}] lpn lpp up
+mim xch1b 30 [at 1] [expr {$capb + 15.2}] lpp lpn up
+mim xch2c 30 [at 2] [expr {$capb + 15.2}] lpn lpp up
+mim xcgn  22 [at 3] [expr {$capb + 11.2}] lpn vss up
 channel {lpp lpn vss} 2.0
 
 # ------------------------------------------------------------------------------

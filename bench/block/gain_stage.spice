@@ -126,7 +126,7 @@ rinn_l  ins_l inn_l 1meg
 xcore_l  vdd_l 0 inp_l inn_l outp_l outn_l tail_l atail_l idt_l vcmb_l vbn_l vbp_l
 +        vbc_l vsu_l lppb_l lpnb_l gain_stage_core
 xcmfb_l  vdd_l 0 igs_l idt_l vcma_l vbn_l vbp_l vbc_l vsu_l gain_stage_cmfb
-xservo_l vdd_l 0 outp_l outn_l lppa_l lpna_l settle gain_stage_servo
+xservo_l vdd_l 0 outp_l outn_l lppa_l lpna_l settle igs_l gain_stage_servo
 vcmi  vcmb_l vcma_l dc 0 ac 0
 icmi  0 vcma_l      dc 0 ac 0
 vspi  lppb_l lppa_l dc 0 ac 0
