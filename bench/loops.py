@@ -128,35 +128,57 @@ CHAINS = {
 
 
 def path_of(text, item, tag, part):
-    """The ngspice names of the probe's return node, forward node and source."""
+    """The ngspice names of the probe's return node, forward node, voltage source and current source."""
     chain = CHAINS[item.subckt]
     scope = ".".join(step[1] for step in chain)
     net, _ = item.points[part]
-    return ngspice.node_name(text, chain, net), f"{scope}.{net}_{tag}", f"v.{scope}.vprobe_{tag}"
+    return (ngspice.node_name(text, chain, net), f"{scope}.{net}_{tag}", f"v.{scope}.vprobe_{tag}",
+            f"i.{scope}.iprobe_{tag}")
+
+
+DEFAULTS = {"gain_code": 8, "settle_level": 0}
+
+
+def batches(loops):
+    """The loops grouped by their parameter settings, in first-seen order with the defaults last.
+
+    A parameter change needs a reset, which parses the whole netlist again, while a probe's AC
+    amplitude is altered in place. The bench's closing operating point runs at the defaults, so it
+    follows the last batch with no reset of its own.
+    """
+    groups = {}
+    for item in loops:
+        settings = tuple(sorted({**DEFAULTS, **item.settings}.items()))
+        groups.setdefault(settings, []).append(item)
+    defaults = tuple(sorted(DEFAULTS.items()))
+    return sorted(groups.items(), key=lambda group: group[0] == defaults)
 
 
 def control(text, loops, tags):
     lines = [".control", "set noaskquit"]
-    for item in loops:
-        settings = {"gain_code": 8, "settle_level": 0, **item.settings}
-        lines += [f"alterparam {name} = {value}" for name, value in settings.items()]
-        parts = [tags[(item.subckt, net, tuple(forward))] for net, forward in item.points]
-        returns, forwards, sources = zip(*(path_of(text, item, tag, part) for part, tag in enumerate(parts)))
-        combine = lambda names, wrap: " + ".join(f"({sign})*{wrap(name)}" for sign, name in zip(item.signs, names))
-        for mode in ("v", "i"):
-            lines += [f"alterparam probe_{mode}_{tag} = {sign}" for tag, sign in zip(parts, item.signs)]
-            lines += ["reset", f"ac dec 20 {item.start} {STOP_HZ}"]
-            if mode == "v":
-                lines += [f"let v_return = {combine(returns, lambda n: f'v({n})')}",
-                          f"let v_forward = {combine(forwards, lambda n: f'v({n})')}",
-                          f"wrdata {item.name}_v.txt v_return v_forward"]
-            else:
-                lines += [f"let i_forward = {combine(sources, lambda n: f'(-i({n}))')}",
-                          f"wrdata {item.name}_i.txt i_forward"]
-            lines += [f"alterparam probe_{mode}_{tag} = 0" for tag in parts]
-            lines.append("destroy all")
-    lines += ["alterparam gain_code = 8", "alterparam settle_level = 0", "reset", "op",
-              *ngspice.OTA_DC_LINES, ".endc", ".end"]
+    for settings, items in batches(loops):
+        lines += [f"alterparam {name} = {value}" for name, value in settings]
+        lines.append("reset")
+        for item in items:
+            parts = [tags[(item.subckt, net, tuple(forward))] for net, forward in item.points]
+            returns, forwards, vsources, isources = zip(*(path_of(text, item, tag, part)
+                                                          for part, tag in enumerate(parts)))
+            combine = lambda names, wrap: " + ".join(f"({sign})*{wrap(name)}" for sign, name in zip(item.signs, names))
+            for mode, sources in (("v", vsources), ("i", isources)):
+                lines += [f"alter @{source}[acmag] = {sign}" for source, sign in zip(sources, item.signs)]
+                lines.append(f"ac dec 20 {item.start} {STOP_HZ}")
+                if mode == "v":
+                    lines += [f"let v_return = {combine(returns, lambda n: f'v({n})')}",
+                              f"let v_forward = {combine(forwards, lambda n: f'v({n})')}",
+                              f"wrdata {item.name}_v.txt v_return v_forward"]
+                else:
+                    lines += [f"let i_forward = {combine(vsources, lambda n: f'(-i({n}))')}",
+                              f"wrdata {item.name}_i.txt i_forward"]
+                lines += [f"alter @{source}[acmag] = 0" for source in sources]
+                lines.append("destroy all")
+    if not loops or settings != tuple(sorted(DEFAULTS.items())):
+        lines += [f"alterparam {name} = {value}" for name, value in DEFAULTS.items()] + ["reset"]
+    lines += ["op", *ngspice.OTA_DC_LINES, ".endc", ".end"]
     return "\n".join(lines)
 
 

@@ -121,6 +121,50 @@ class Loops(unittest.TestCase):
         self.assertEqual(list(loops.probe_tags(items).values()), ["p0", "p1"])
 
 
+class Batches(unittest.TestCase):
+    CHANNEL = """
+.subckt gain_stage vdd vss lpp
+m1 vdd lpp vss vss nmos
+.ends gain_stage
+.subckt linexa vdd vss
+xgain vdd vss lp gain_stage
+.ends linexa
+xdut vdd 0 linexa
+"""
+
+    def items(self):
+        return [loops.Break("one", "pm_x", "gain_stage", [("lpp", ["m1"])], settings={"gain_code": 0}),
+                loops.Break("two", "pm_x", "gain_stage", [("lpp", ["m1"])]),
+                loops.Break("three", "pm_x", "gain_stage", [("lpp", ["m1"])], settings={"gain_code": 0}),
+                loops.Break("four", "pm_x", "gain_stage", [("lpp", ["m1"])], [-1], {"settle_level": 1})]
+
+    def test_equal_settings_share_a_batch_and_defaults_come_last(self):
+        names = [[item.name for item in items] for _, items in loops.batches(self.items())]
+        self.assertEqual(names, [["one", "three"], ["four"], ["two"]])
+        names = [[item.name for item in items] for _, items in loops.batches(self.items()[::-1])]
+        self.assertEqual(names, [["four"], ["three", "one"], ["two"]])
+
+    def test_one_reset_a_batch_and_probes_altered_in_place(self):
+        items = self.items()
+        tags = loops.probe_tags(items)
+        text = loops.control(self.CHANNEL, items, tags)
+        self.assertEqual(text.count("\nreset"), 3)
+        self.assertIn("alter @v.xdut.xgain.vprobe_p0[acmag] = -1", text)
+        self.assertIn("alter @i.xdut.xgain.iprobe_p0[acmag] = 1", text)
+        self.assertNotIn("alterparam probe", text)
+        self.assertTrue(text.split("\nop\n")[0].endswith("destroy all"))
+
+    def test_closing_point_returns_to_the_defaults(self):
+        items = self.items()[:1]
+        text = loops.control(self.CHANNEL, items, loops.probe_tags(items))
+        self.assertIn("alterparam gain_code = 8\nalterparam settle_level = 0\nreset\nop", text)
+
+    def test_unknown_break_point_fails(self):
+        item = loops.Break("one", "pm_x", "gain_stage", [("lpp", ["m1"])])
+        with self.assertRaises(KeyError):
+            loops.control(self.CHANNEL, [item], {})
+
+
 class Trim(unittest.TestCase):
     def test_trial_edges(self):
         self.assertEqual(trim.trial_edges(), {4: 19, 3: 27, 2: 35, 1: 43, 0: 51})
