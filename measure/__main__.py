@@ -67,7 +67,7 @@ def settling(arguments):
 
 
 def edge(arguments):
-    edges = [band.lower_edge(*data.columns(path, 2), arguments.reference) for path in arguments.files]
+    edges = [band.lower_edge(*data.columns(path, 2), arguments.reference, arguments.least_gain) for path in arguments.files]
     return {arguments.name: max(edges)}
 
 
@@ -129,6 +129,7 @@ def main(argv=None):
     command = commands.add_parser("band", help="highest lower band edge over gain sweeps, columns: frequency gain_db")
     command.add_argument("files", type=Path, nargs="+")
     command.add_argument("--reference", type=float, required=True, help="in-band frequency the edge is taken against")
+    command.add_argument("--least-gain", type=float, help="lowest gain in dB at the reference frequency")
     command.add_argument("--name", default="edge_hz")
     command.set_defaults(run=edge)
     command = commands.add_parser("span", help="span and steps of the gain law, from gain_c00 to gain_c15 of a log")

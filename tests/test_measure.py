@@ -275,6 +275,13 @@ class Band(unittest.TestCase):
                 self.assertEqual(main(["band", *files, "--reference", "100"]), 0)
                 self.assertAlmostEqual(float(out.getvalue().split("=")[1]), 0.5, delta=0.005)
 
+    def test_gain_below_the_least(self):
+        frequencies, gains = read("band_onepole.txt", 2)
+        self.assertAlmostEqual(band.lower_edge(frequencies, gains, 100, least_db=55), 0.5, delta=0.005)
+        with self.assertRaises(MeasureError):
+            band.lower_edge(frequencies, gains, 100, least_db=57)
+        self.assertEqual(main(["band", str(CASES / "band_onepole.txt"), "--reference", "100", "--least-gain", "57"]), 1)
+
     def test_garbled_or_missing_sweep(self):
         for name in ("band_garbled.txt", "no_such_sweep.txt"):
             self.assertEqual(main(["band", str(CASES / name), "--reference", "100"]), 1)
