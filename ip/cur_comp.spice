@@ -19,106 +19,219 @@ XGN3 az     azb     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * ------------------------------------------------------------------------------
 * Reference mirror
 * ------------------------------------------------------------------------------
-* Unit w=0.5 l=4 carries IL/5 = 4 nA. Its small gate keeps the il5 line's
-* time constant near 1 us, so the line recovers within the warm-up slot from
-* the kick that the copy's channel gives it when cal rises. The narrow unit
-* also keeps the 63 drains on i0c small.
+* The bias block sinks 2IL from il5, 4 nA a unit. The unit (0.7 x 20 um) is
+* long for matching, so it runs in moderate inversion with VSG near 0.95 V
+* (tt). Ten diode units against 63 copies give 12.6 times 2IL/10. Both sides
+* are cascoded from vcp at the same current density, so every unit sits at
+* the same VSD (0.16 to 0.19 V from ss at 0 C to ff at 70 C) and the copies'
+* drains hardly move with i0c during a comparison.
 *
-* Grid (D diode, C copy):
-*   a  C C C C C C C C C C C C C C C C C
-*   b  C C C C C C C D D D C C C C C C C
-*   c  C C C C C C C D C D C C C C C C C
-*   d  C C C C C C C C C C C C C C C C C
+* Grid (D diode, C copy, O offset feed, B cascode bias, X dummy):
+*   a  X X X X X X X X X X X X X X X X X
+*   b  X C C C C C C C O C C C C C C C X
+*   c  X C C C C C D C D C D C C C C C X
+*   d  X C C C D C C D C D C C D C C C X
+*   e  X C C C C C D C D C D C C C C C X
+*   f  X C C C C C C C B C C C C C C C X
+*   g  X X X X X X X X X X X X X X X X X
 
-XUa00  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa01  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa02  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa03  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa04  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa05  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa06  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa07  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa08  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa09  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa10  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa11  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa12  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa13  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa14  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa15  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUa16  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb00  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb01  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb02  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb03  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb04  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb05  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb06  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb07  il5   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb08  il5   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb09  il5   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb10  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb11  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb12  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb13  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb14  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb15  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUb16  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc00  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc01  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc02  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc03  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc04  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc05  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc06  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc07  il5   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc08  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc09  il5   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc10  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc11  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc12  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc13  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc14  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc15  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUc16  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd00  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd01  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd02  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd03  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd04  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd05  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd06  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd07  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd08  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd09  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd10  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd11  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd12  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd13  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd14  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd15  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XUd16  i0c   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XUa00 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa01 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa02 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa03 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa04 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa05 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa06 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa07 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa08 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa09 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa10 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa11 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa12 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa13 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa14 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa15 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUa16 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb00 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb01 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb02 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb03 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb04 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb05 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb06 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb07 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb08 ofs  vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ offset feed, 4 nA
+XUb09 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb10 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb11 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb12 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb13 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb14 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb15 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUb16 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc00 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc01 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc02 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc03 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc04 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc05 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc06 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc07 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc08 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc09 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc10 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc11 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc12 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc13 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc14 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc15 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUc16 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd00 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd01 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd02 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd03 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd04 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd05 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd06 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd07 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd08 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd09 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd10 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd11 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd12 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd13 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd14 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd15 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUd16 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe00 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe01 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe02 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe03 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe04 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe05 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe06 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe07 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe08 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe09 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe10 ad   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe11 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe12 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe13 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe14 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe15 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUe16 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf00 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf01 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf02 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf03 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf04 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf05 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf06 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf07 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf08 vcp  vcp  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ cascode bias diode, 4 nA
+XUf09 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf10 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf11 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf12 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf13 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf14 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf15 ac   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUf16 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg00 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg01 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg02 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg03 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg04 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg05 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg06 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg07 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg08 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg09 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg10 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg11 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg12 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg13 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg14 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg15 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XUg16 vdd  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* ------------------------------------------------------------------------------
+* Cascodes
+* ------------------------------------------------------------------------------
+* Units of 8 x 0.5 um, 20 nA a unit on the diode side and 19.4 nA on the
+* copy side. Their mismatch moves only the units' VSD, by 2 mV one sigma on
+* the diode side, which changes a unit's current by less than 0.1 %.
+XCD00 il5  vcp  ad   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode side, 40 nA
+XCD01 il5  vcp  ad   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC00 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy side, 252 nA
+XCC01 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC02 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC03 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC04 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC05 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC06 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC07 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC08 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC09 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC10 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC11 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC12 i0c  vcp  ac   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ------------------------------------------------------------------------------
+* Gate line
+* ------------------------------------------------------------------------------
+* When cal rises the copies leave VSD = 0, and the charge their gates give up
+* pulls vg down. With a plain diode on the 4 pF gate line (tt) that was 49 mV,
+* and 6 mV, about 10 % of the reference, was left when the MSB's auto-zero
+* ended. So while cal is high, XDS opens the diode connection and the
+* follower XF drives vg from il5, with il5 and XCS as the loop's dominant
+* pole. vg then settles within 5 us of cal rising (tt, ss at 0 C and ff at
+* 70 C). While cal is low, XDS holds the plain diode connection and XF and
+* its bias are off, so the idle mirror draws only 2IL.
+XGP4  calb  cal     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGN4  calb  cal     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDS   il5   calb    vg  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode connection, pA off leakage onto il5
+XF    vdd   il5     vg  vg  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ own p-well, VGS 0.53 V at 1.6 uA
+XFB1  vg    cal     fb1 vss sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1.6 uA while cal is high (tt)
+XFB2  fb1   cal     vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCS   il5   vss     sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF, damps the loop at ss and 0 C
+
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+* Unit B, diode-connected at 4 nA, sits one unit VSG below vdd. The cascodes
+* are wider and shorter, so their VSG is smaller by the VSD left to every
+* mirror unit. The sinks copy the offset branch's NMOS diode.
+XNB0 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 nA, copies of the offset diode
+XNB1 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB2 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB3 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB4 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB5 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB6 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB7 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Half-LSB offset
 * ------------------------------------------------------------------------------
 * The search keeps a bit while I0 exceeds the reference, so the reference is
-* set half a DAC step (0.6%) below 12.6 IL and the trimmed I0 lands within
-* half a step of 12.6 IL on either side. A 69th unit feeds a 6:4 NMOS mirror
-* that sinks 2.7 nA from i0c: 1.5 nA is the half step, and the rest cancels
-* the 0.45% that the copy gains at the trip point, 0.3 V below the diode's
-* drain (tt, 27 C).
-XUOFS ofs   il5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 4 nA
-XNOD0 ofs   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak inversion, 0.7 nA a unit
-XNOD1 ofs   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOD2 ofs   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOD3 ofs   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOD4 ofs   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOD5 ofs   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOS0 i0c   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4/6 of 4 nA
-XNOS1 i0c   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOS2 i0c   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOS3 i0c   ofs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* set half a DAC step below 12.6 times 2IL/10 and the trimmed I0 lands within
+* half a step of it on either side. The steps run from 1.0 to 2.3 % between
+* codes 8 and 40 (tt), and a wide step catches the threshold more often, so
+* the offset is 0.8 %. Unit O feeds an 8:4 NMOS
+* mirror that sinks 2.0 nA from i0c.
+XND0 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak inversion, 0.5 nA a unit
+XND1 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND2 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND3 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND4 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND5 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND6 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND7 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS0 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4/8 of 4 nA
+XNS1 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS2 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS3 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Comparison node
@@ -133,8 +246,8 @@ XAZN  i0c   az  n1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XAZD  i0c   azb i0c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * The clamp stops i0c about a threshold above the trip point, so the copy
-* never leaves saturation and kicks the il5 line. It is off at the trip point,
-* and its foot opens with cal low, when i0c sits at vdd and n1 at vss.
+* cascodes stay saturated. It is off at the trip point, and its foot opens
+* with cal low, when i0c sits at vdd and n1 at vss.
 XCL   clamp n1  i0c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCLF  clamp cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -150,8 +263,12 @@ XI2N  comp  n1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cw_i0c  i0c  vss 13f  $ drain straps of the 4 x 17 array and the spine, about 130 um
-cw_il5  il5  vss 13f  $ gate straps of the array, about 130 um
+cw_vg   vg   vss 40f  $ gate straps of the 7 x 17 array, about 400 um
+cw_il5  il5  vss 20f  $ diode cascodes, follower gate and the bias block, about 200 um
+cw_ac   ac   vss 30f  $ copy drains to their cascodes, about 300 um
+cw_ad   ad   vss 10f  $ diode drains, about 100 um
+cw_vcp  vcp  vss 10f  $ cascode gates, about 100 um
+cw_i0c  i0c  vss 10f  $ cascode drains and the spine, about 100 um
 cw_n1   n1   vss 2f   $ about 20 um
 cw_comp comp vss 10f  $ to the calibration logic, about 100 um
 

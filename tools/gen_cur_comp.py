@@ -4,9 +4,9 @@
 # ==============================================================================
 """Write ip/cur_comp.spice.
 
-The 68 mirror units sit on a 4 x 17 grid. Their instance names carry the grid
-position (row a to d, column 00 to 16), so a layout and a mismatch run can
-refer to the same unit.
+The reference mirror's units sit on a grid of ROWS x COLUMNS active positions
+inside a ring of dummies. Instance names carry the grid position (row letter,
+column number), so a layout and a mismatch run can refer to the same unit.
 
     python3 tools/gen_cur_comp.py [output]
 """
@@ -14,21 +14,43 @@ refer to the same unit.
 import sys
 from pathlib import Path
 
-ROWS = "abcd"
-COLUMNS = 17
+ROWS = "bcdef"
+COLUMNS = range(1, 16)
+RING_ROWS = "a" + ROWS + "g"
+RING_COLUMNS = range(0, 17)
 
-# Diode units near the centre of the grid. The five share the copy's centroid
-# in columns and sit 0.1 row pitch from it.
-DIODE = {("b", 7), ("b", 8), ("b", 9), ("c", 7), ("c", 9)}
+# Unit roles: D diode, C copy, O offset feed, B cascode bias diode.
+# The ten diode units share the copies' centroid (row d, column 8).
+DIODE = {("c", 6), ("c", 10), ("e", 6), ("e", 10), ("d", 7), ("d", 9),
+         ("c", 8), ("e", 8), ("d", 4), ("d", 12)}
+OFFSET = ("b", 8)
+BIAS = ("f", 8)
 
-UNIT = "sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+UNIT_W = 0.7
+UNIT_L = 20
+CASCODE_W = 8
+CASCODE_L = 0.5
+DIODE_CASCODES = 2
+COPY_CASCODES = 13
 
-# Offset sink, a mirror of single-finger NMOS units. The kit's models pick
-# their bin from the total width and scale from the finger width, so a
-# multi-finger device of 1 um fingers at l=4 gets a negative pclm.
-OFFSET_UNIT = "sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-OFFSET_DIODE = 6
-OFFSET_COPY = 4
+# Offset and bias sinks, single-finger NMOS units. The kit's models pick their
+# bin from the total width and scale from the finger width, so a multi-finger
+# device of 1 um fingers at l=4 gets a negative pclm.
+SINK = "sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+SINK_DIODE = 8
+SINK_OFFSET = 4
+SINK_BIAS = 8
+
+
+def pfet(width, length):
+    area = round(width * 0.29, 3)
+    perimeter = round(2 * (width + 0.29), 2)
+    return (f"sky130_fd_pr__pfet_01v8 w={width:g} l={length:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+UNIT = pfet(UNIT_W, UNIT_L)
+CASCODE = pfet(CASCODE_W, CASCODE_L)
 
 HEAD = """\
 * ==============================================================================
@@ -52,25 +74,65 @@ XGN3 az     azb     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * ------------------------------------------------------------------------------
 * Reference mirror
 * ------------------------------------------------------------------------------
-* Unit w=0.5 l=4 carries IL/5 = 4 nA. Its small gate keeps the il5 line's
-* time constant near 1 us, so the line recovers within the warm-up slot from
-* the kick that the copy's channel gives it when cal rises. The narrow unit
-* also keeps the 63 drains on i0c small.
+* The bias block sinks 2IL from il5, 4 nA a unit. The unit ({w} x {l} um) is
+* long for matching, so it runs in moderate inversion with VSG near 0.95 V
+* (tt). Ten diode units against 63 copies give 12.6 times 2IL/10. Both sides
+* are cascoded from vcp at the same current density, so every unit sits at
+* the same VSD (0.16 to 0.19 V from ss at 0 C to ff at 70 C) and the copies'
+* drains hardly move with i0c during a comparison.
 *
+* Grid (D diode, C copy, O offset feed, B cascode bias, X dummy):
 """
 
-OFFSET = """\
+CASCODE_TEXT = """
+* ------------------------------------------------------------------------------
+* Cascodes
+* ------------------------------------------------------------------------------
+* Units of {w} x {l} um, 20 nA a unit on the diode side and 19.4 nA on the
+* copy side. Their mismatch moves only the units' VSD, by 2 mV one sigma on
+* the diode side, which changes a unit's current by less than 0.1 %.
+"""
 
+DRIVER_TEXT = """
+* ------------------------------------------------------------------------------
+* Gate line
+* ------------------------------------------------------------------------------
+* When cal rises the copies leave VSD = 0, and the charge their gates give up
+* pulls vg down. With a plain diode on the 4 pF gate line (tt) that was 49 mV,
+* and 6 mV, about 10 % of the reference, was left when the MSB's auto-zero
+* ended. So while cal is high, XDS opens the diode connection and the
+* follower XF drives vg from il5, with il5 and XCS as the loop's dominant
+* pole. vg then settles within 5 us of cal rising (tt, ss at 0 C and ff at
+* 70 C). While cal is low, XDS holds the plain diode connection and XF and
+* its bias are off, so the idle mirror draws only 2IL.
+XGP4  calb  cal     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGN4  calb  cal     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDS   il5   calb    vg  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode connection, pA off leakage onto il5
+XF    vdd   il5     vg  vg  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ own p-well, VGS 0.53 V at 1.6 uA
+XFB1  vg    cal     fb1 vss sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1.6 uA while cal is high (tt)
+XFB2  fb1   cal     vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCS   il5   vss     sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF, damps the loop at ss and 0 C
+"""
+
+BIAS_TEXT = """
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+* Unit B, diode-connected at 4 nA, sits one unit VSG below vdd. The cascodes
+* are wider and shorter, so their VSG is smaller by the VSD left to every
+* mirror unit. The sinks copy the offset branch's NMOS diode.
+"""
+
+OFFSET_TEXT = """
 * ------------------------------------------------------------------------------
 * Half-LSB offset
 * ------------------------------------------------------------------------------
 * The search keeps a bit while I0 exceeds the reference, so the reference is
-* set half a DAC step (0.6%) below 12.6 IL and the trimmed I0 lands within
-* half a step of 12.6 IL on either side. A 69th unit feeds a 6:4 NMOS mirror
-* that sinks 2.7 nA from i0c: 1.5 nA is the half step, and the rest cancels
-* the 0.45% that the copy gains at the trip point, 0.3 V below the diode's
-* drain (tt, 27 C).
-XUOFS ofs   il5 vdd vdd """ + UNIT + """  $ 4 nA
+* set half a DAC step below 12.6 times 2IL/10 and the trimmed I0 lands within
+* half a step of it on either side. The steps run from 1.0 to 2.3 % between
+* codes 8 and 40 (tt), and a wide step catches the threshold more often, so
+* the offset is 0.8 %. Unit O feeds an 8:{copies} NMOS
+* mirror that sinks {sink:.1f} nA from i0c.
 """
 
 NODE = """
@@ -87,8 +149,8 @@ XAZN  i0c   az  n1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XAZD  i0c   azb i0c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * The clamp stops i0c about a threshold above the trip point, so the copy
-* never leaves saturation and kicks the il5 line. It is off at the trip point,
-* and its foot opens with cal low, when i0c sits at vdd and n1 at vss.
+* cascodes stay saturated. It is off at the trip point, and its foot opens
+* with cal low, when i0c sits at vdd and n1 at vss.
 XCL   clamp n1  i0c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCLF  clamp cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -104,8 +166,12 @@ XI2N  comp  n1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cw_i0c  i0c  vss 13f  $ drain straps of the 4 x 17 array and the spine, about 130 um
-cw_il5  il5  vss 13f  $ gate straps of the array, about 130 um
+cw_vg   vg   vss 40f  $ gate straps of the 7 x 17 array, about 400 um
+cw_il5  il5  vss 20f  $ diode cascodes, follower gate and the bias block, about 200 um
+cw_ac   ac   vss 30f  $ copy drains to their cascodes, about 300 um
+cw_ad   ad   vss 10f  $ diode drains, about 100 um
+cw_vcp  vcp  vss 10f  $ cascode gates, about 100 um
+cw_i0c  i0c  vss 10f  $ cascode drains and the spine, about 100 um
 cw_n1   n1   vss 2f   $ about 20 um
 cw_comp comp vss 10f  $ to the calibration logic, about 100 um
 
@@ -113,39 +179,72 @@ cw_comp comp vss 10f  $ to the calibration logic, about 100 um
 """
 
 
+def role(row, column):
+    if (row, column) in DIODE:
+        return "D"
+    if (row, column) == OFFSET:
+        return "O"
+    if (row, column) == BIAS:
+        return "B"
+    if row in ROWS and column in COLUMNS:
+        return "C"
+    return "X"
+
+
 def unit_lines():
-    lines = ["* Grid (D diode, C copy):"]
-    for row in ROWS:
-        marks = " ".join("D" if (row, column) in DIODE else "C"
-                         for column in range(COLUMNS))
+    lines = []
+    for row in RING_ROWS:
+        marks = " ".join(role(row, column) for column in RING_COLUMNS)
         lines.append(f"*   {row}  {marks}")
     lines.append("")
-    for row in ROWS:
-        for column in range(COLUMNS):
-            name = f"XU{row}{column:02d}"
-            drain = "il5" if (row, column) in DIODE else "i0c"
-            lines.append(f"{name:<6} {drain:<5} il5 vdd vdd {UNIT}")
+    nodes = {"D": ("ad", "vg"), "C": ("ac", "vg"), "O": ("ofs", "vg"),
+             "B": ("vcp", "vcp"), "X": ("vdd", "vdd")}
+    for row in RING_ROWS:
+        for column in RING_COLUMNS:
+            mark = role(row, column)
+            drain, gate = nodes[mark]
+            note = {"O": "  $ offset feed, 4 nA", "B": "  $ cascode bias diode, 4 nA"}.get(mark, "")
+            lines.append(f"XU{row}{column:02d} {drain:<4} {gate:<4} vdd vdd {UNIT}{note}")
     return "\n".join(lines) + "\n"
 
 
-def offset_lines():
+def cascode_lines():
     lines = []
-    for index in range(OFFSET_DIODE):
-        note = "  $ weak inversion, 0.7 nA a unit" if index == 0 else ""
-        lines.append(f"XNOD{index} ofs   ofs vss vss {OFFSET_UNIT}{note}")
-    for index in range(OFFSET_COPY):
-        note = f"  $ {OFFSET_COPY}/{OFFSET_DIODE} of 4 nA" if index == 0 else ""
-        lines.append(f"XNOS{index} i0c   ofs vss vss {OFFSET_UNIT}{note}")
+    for index in range(DIODE_CASCODES):
+        note = "  $ diode side, 40 nA" if index == 0 else ""
+        lines.append(f"XCD{index:02d} il5  vcp  ad   vdd {CASCODE}{note}")
+    for index in range(COPY_CASCODES):
+        note = "  $ copy side, 252 nA" if index == 0 else ""
+        lines.append(f"XCC{index:02d} i0c  vcp  ac   vdd {CASCODE}{note}")
+    return "\n".join(lines) + "\n"
+
+
+def sink_lines(name, drain, count, note):
+    lines = []
+    for index in range(count):
+        text = f"  $ {note}" if index == 0 else ""
+        lines.append(f"XN{name}{index} {drain:<4} ofs  vss vss {SINK}{text}")
     return "\n".join(lines) + "\n"
 
 
 def main():
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else \
         Path(__file__).resolve().parent.parent / "ip" / "cur_comp.spice"
-    diode = sum(1 for row in ROWS for column in range(COLUMNS)
-                if (row, column) in DIODE)
-    assert diode == 5 and len(ROWS) * COLUMNS == 68
-    output.write_text(HEAD + unit_lines() + OFFSET + offset_lines() + NODE)
+    marks = [role(row, column) for row in RING_ROWS for column in RING_COLUMNS]
+    assert marks.count("D") == 10 and marks.count("C") == 63
+    assert marks.count("O") == 1 and marks.count("B") == 1
+    diode_rows = sum("abcdefg".index(row) for row, _ in DIODE) / len(DIODE)
+    diode_columns = sum(column for _, column in DIODE) / len(DIODE)
+    assert (diode_rows, diode_columns) == (3, 8)
+    text = (HEAD.format(w=UNIT_W, l=UNIT_L) + unit_lines()
+            + CASCODE_TEXT.format(w=CASCODE_W, l=CASCODE_L) + cascode_lines()
+            + DRIVER_TEXT
+            + BIAS_TEXT + sink_lines("B", "vcp", SINK_BIAS, "4 nA, copies of the offset diode")
+            + OFFSET_TEXT.format(copies=SINK_OFFSET, sink=4 * SINK_OFFSET / SINK_DIODE)
+            + sink_lines("D", "ofs", SINK_DIODE, "weak inversion, 0.5 nA a unit")
+            + sink_lines("S", "i0c", SINK_OFFSET, f"{SINK_OFFSET}/{SINK_DIODE} of 4 nA")
+            + NODE)
+    output.write_text(text)
 
 
 if __name__ == "__main__":

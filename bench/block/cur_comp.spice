@@ -220,13 +220,14 @@ let ila   = v.xa.vil5#branch
 let i0b   = v.xb.vi0#branch
 let ilb   = v.xb.vil5#branch
 
-* Part A: settled I0 against 12.6 IL in the last microsecond of auto-zero
+* Part A: settled I0 against 6.3 times the 2IL on il5, in the last
+* microsecond of auto-zero
 meas tran i0_dm1 avg i0a from=23.5u to=24.4u
 meas tran i0_d   avg i0a from=39.5u to=40.4u
 meas tran i0_dp1 avg i0a from=55.5u to=56.4u
 meas tran i0_dp2 avg i0a from=71.5u to=72.4u
 meas tran il_a   avg ila from=23.5u to=72.4u
-let ref_na   = 12.6*il_a*1e9
+let ref_na   = 6.3*il_a*1e9
 let lsb_na   = (i0_d - i0_dp1)*1e9
 let res_dm1  = (i0_dm1*1e9 - ref_na)/lsb_na
 let res_d    = (i0_d*1e9   - ref_na)/lsb_na
@@ -314,7 +315,7 @@ let i0_d_na      = i0_d*1e9
 let i0_dp1_na    = i0_dp1*1e9
 let i0_dp2_na    = i0_dp2*1e9
 let i0_loop_na   = i0_bit0*1e9
-let ref_loop_na  = 12.6*il_b*1e9
+let ref_loop_na  = 6.3*il_b*1e9
 let idle_pre_na  = idle_pre*1e9
 let idle_post_na = idle_post*1e9
 let idle_na      = idle_b*1e9
