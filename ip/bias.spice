@@ -10,10 +10,10 @@
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-* Unit sink: w=6 l=12 in weak inversion, cascode w=4 l=1. Its 72 um2 holds a
-* unit to about 0.95 % (tt), so idt against icmp, two units each, matches to
-* about 0.95 %. Longer or stacked units do not carry the same current as this
-* one at the same W/L (a 2 x 2 series-parallel group of it carries 11 % more),
+* Unit sink: w=6 l=12 in weak inversion, cascode w=4 l=1. With its 72 um2,
+* idt against icmp, two units each, matched to 0.82 % one sigma over 40
+* samples (tt). Longer or stacked units do not carry the same current as this
+* one at the same W/L (a 2 x 2 series-parallel group of it carried 11 % more),
 * so every output repeats this unit.
 XMN0  a0 il   vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ unit, IC 0.03 at 20 nA
 XMC0  il vcn  a0  vss sky130_fd_pr__nfet_01v8 w=4 l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ unit cascode
@@ -74,17 +74,18 @@ XMDC2 mc    mc    vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 
 * ------------------------------------------------------------------------------
 * IL alone would take tens of microseconds to charge the il line (2.6 pF of
 * unit gates), to pull pv down, and to pull the comparator's gate line (4 pF
-* through its diode connection) down to its level. At power-up kick follows vdd through its capacitor, so XSF
-* charges il while XSP and XSC pull pv and icmp low. XSD, a copy of the unit,
-* sinks the capacitor's charging current once il is within about 30 mV of its
-* level, and then discharges kick and holds it at vss, where the other three
-* are off. pv and il5 then return from below, where their mirrors conduct far
-* more than their reference, and take only their small-signal settling.
+* through its diode connection) down to its level. At power-up kick follows
+* vdd through its capacitor, so XSF charges il while XSP and XSC pull pv and
+* icmp low. XSD, a copy of the unit, sinks the capacitor's charging current
+* once il is within about 30 mV of its level, and then discharges kick and
+* holds it at vss, where the other three are off. pv and the comparator's
+* gate line then return from below, where their mirrors conduct far more
+* than their reference, and take only their small-signal settling.
 XSK   kick vdd  sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, about 80 % of a supply ramp onto kick
 XSD   kick il   vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ unit
 XSF   vdd  kick il  vss sky130_fd_pr__nfet_01v8 w=1 l=1  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ follower onto il
-XSP   pv   kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ long, leaks 3 pA at ff and 70 C
-XSC   icmp kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSP   pv   kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ long, leaks 0.7 pA at ff and 70 C
+XSC   icmp kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -3,9 +3,11 @@ LINEXA trim chain mismatch budget: comparator threshold and IL copies
 * trim_budget.spice -- comparator threshold and IL copies with mismatch
 * ==============================================================================
 * Run from bench/block: ngspice -b trim_budget.spice
-* Twenty copies of the bias block and the comparator each draw their own
-* mismatch at a fixed seed. For another corner, change the .lib section (with
-* _mm), vdd and .temp.
+* Ten copies of the bias block and the comparator each draw their own
+* mismatch at a fixed seed. The budget pools the runs at seeds 1 to 4 (seed=
+* on the .options line), since the deck's parse time grows faster than its
+* copies. For another corner, change the .lib section (with _mm), vdd and
+* .temp.
 *
 * The comparator is held in auto-zero with an ideal sink of the nominal
 * threshold on i0c, so i0c sits at the inverter's own trip point. The current
@@ -34,7 +36,7 @@ xcomp vdd 0 i0c il5 ctl ctl comp cur_comp
 vcmp  il5 icmp 0
 vdt   idt 0   {vdtail}
 iil   vdd il  {ilbench}
-ii0   i0c 0   {12.6*ilbench*(1 - 0.006)}
+ii0   i0c 0   {12.6*ilbench*(1 - 0.008)}
 vctl  ctl 0   {vdd}
 xlo   iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlg   igs  igs  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,16 +55,6 @@ x7  vdd chain
 x8  vdd chain
 x9  vdd chain
 x10 vdd chain
-x11 vdd chain
-x12 vdd chain
-x13 vdd chain
-x14 vdd chain
-x15 vdd chain
-x16 vdd chain
-x17 vdd chain
-x18 vdd chain
-x19 vdd chain
-x20 vdd chain
 
 .control
 op
@@ -70,8 +62,8 @@ op
 * ------------------------------------------------------------------------------
 * Currents of each copy
 * ------------------------------------------------------------------------------
-let copies = 20
-let sink   = 12.6*20n*(1 - 0.006)
+let copies = 10
+let sink   = 12.6*20n*(1 - 0.008)
 let icmp   = vector(copies)
 let idt    = vector(copies)
 let ioffs  = vector(copies)
