@@ -57,9 +57,9 @@ vgc0  gc0   0     0
 vcal  cal   0     {vdd}
 
 xbias   vdd 0 il iota igs idt iif icmp vcasc bias
-xstring vdd 0 vptat gc3 gc2 gc1 gc0 vd iif vd_string
+xstring vdd 0 vptat gc3 gc2 gc1 gc0 vp vd_string
 xdac    vdd 0 ib b5 b4 b3 b2 b1 b0 x ib_dac
-xexpo   vdd 0 vd x tail atail i0c cal vcasc expo_gm
+xexpo   vdd 0 vp iif x tail atail i0c cal vcasc expo_gm
 
 * The comparison node at its trip point, the tail and aux tail at theirs
 vtrip i0c   0 0.69
