@@ -258,6 +258,54 @@ LINEXA design notes
    0.2 dB) stays unmet. A servo with gain ahead of the aux pair would reduce
    the residue, which has not been tried.
 
+3.10 Pair near triode at ff_hot
+   vbn is two diode drops, so it fell with process and temperature while
+   the pair's sources follow the fixed input level. At ff_hot the pair kept
+   81 mV across it, its own gm/gds fell to 14.6 and the stage read
+   15.65 dB, 0.34 dB under its law (stage bench, schematic and extracted).
+   With XNK1 at w=0.42 l=16, vbn rises about 90 mV, the pair keeps 155 mV
+   and the stage reads 16.06 dB.
+
+3.11 Servo corner at hot corners
+   The band bench read a lower band edge of 7.8 Hz at ff_hot and code 15.
+   The channel's edge is the servo's loop gain, about 7 I0/(16 IL) (28 at
+   code 15), times its filter pole, and at ff and 70 C the anti-series NMOS
+   pseudo-resistors fell to about 6e10 ohm. Each hold node is now held by
+   one PMOS pseudo-resistor in an n-well tied to its output, gated from a
+   replica diode on that output, and the settle switch shares its drain,
+   so only about 0.58 um of junction sidewall faces the hold node. The hold
+   capacitor is 11 pF between lpp and lpn. The band bench then read 0.109,
+   0.207 and 0.660 Hz at tt, ss_cold and ff_hot (extracted stage), of which
+   0.616 Hz at ff_hot is the input amplifier's own edge (code 0).
+
+3.12 Outputs collapsed at code 15
+   With the PMOS servo the code-15 operating point settled with both
+   outputs at 0.03 V and dtail held at 0.37 V by the start-up devices, which
+   then ran into dtail and passed at most 2IL, so the sources got about
+   19IL a side against the 32IL that the pair takes. The same all-off state
+   had needed a nodeset in the stage bench at ss_cold. The start-up devices
+   now run from the aux diodes to acs, so M4's current, which follows the
+   code, reaches the aux diodes whenever the aux gates are low. In
+   operation acs sits 0.53 V or more above vss and the devices pass at most
+   70 pA. The span bench then converged at every code for ten samples at
+   the three corners, and no bench uses a nodeset.
+
+3.13 Hold-node coupling in the drawn servo
+   The settleb track first ran beside the lpp track only (8.9 fF, against
+   0.19 fF to lpn), and the output tracks beside the hold nodes. As settle
+   fell this left 2.7 mV of output offset at code 8 and 14 mV after the
+   step to 15, and the code-step bench read 0.256 dB with no mismatch.
+   settleb now runs beside vdd and the hold nodes side by side, and the
+   bench reads -0.038 dB with no mismatch (extracted stage).
+
+3.14 Guard-ring contacts of unequal rings
+   Abutting devices of different heights gave 44 licon.2 errors, because
+   their ring contacts met at corners that the two rings do not share.
+   Such neighbours now stand 0.5 um apart. The kit's generator cannot share
+   a drain between devices of different lengths, so the servo's
+   pseudo-resistor and switch are drawn without rings and overlap on the
+   shared contact column.
+
 4. Calibration loop
 -------------------
 
@@ -281,10 +329,69 @@ LINEXA design notes
 
 4.4 Spread of the trimmed gain with mismatch
    In the trim bench with ten mismatch samples the held-code gain spread
-   from 55.28 to 56.48 dB at tt and from 55.06 to 56.52 dB at ff_hot, and
-   the found code from 7 to 33. The codes do not follow the untrimmed gain,
-   so the comparator's reference and the IL copies, and not I0 alone, move
-   the trim point. Their share has not been measured yet. This is open.
+   from 55.28 to 56.48 dB at tt and from 55.06 to 56.52 dB at ff_hot. In
+   twenty samples of block benches the old 5:63 mirror of w=0.5 l=4 units
+   gave 3.05 % and the single IL copies 1.76 % one sigma. The comparator now
+   takes 2IL from the bias block on ten long units (w=0.7 l=20) against 63
+   copies, cascoded on both sides and placed in common centroid in a ring
+   of 44 dummies, and icmp and idt are two bias units each. The trim bench
+   then read 55.82 to 56.29 dB at tt and 55.72 to 56.01 dB at ff_hot over
+   ten samples (earlier input amplifier, schematic). The budget is in
+   section 4.10.
+
+4.5 Kick on the reference gate line when cal rises
+   The copies leave VSD = 0 while cal is low, and their gate charge pulled
+   the line down about 49 mV when cal rose, whatever the unit area. With
+   long units a plain diode left 6 mV (about 10 % of the reference) when
+   the MSB's auto-zero ended. While cal is high the diode connection now
+   opens and a follower (about 1.6 uA, 0.65 pF) drives the gate line, which
+   settles within 5 us at tt, ss_cold and ff_hot, inside the warm-up slot.
+   While cal is low the plain diode holds the bias.
+
+4.6 Stacked units do not carry the unit's current
+   A two-by-two series-parallel group of w=4 l=8 carried 11 % more than the
+   unit, and w=8 l=16 carried 15 to 26 % more. Every bias output therefore
+   repeats one larger unit, w=6 l=12.
+
+4.7 Bias unit drain voltage
+   At 0.12 V of VDS, 1.7 mV of cascode mismatch moved a unit by 0.7 %. The
+   vcn diode is now a two-device stack (0.66 V), which leaves the units
+   0.19 V.
+
+4.8 Start-up of the bias lines
+   The larger units slowed the il line to 54 us. A capacitor kicks a
+   follower onto il at power-up and pull-downs act on pv and icmp, which
+   brought il to within 1 mV in 15 us at tt (27 us before).
+
+4.9 Block-bench traps
+   BSIM4 reports a switch's id in its conducting direction at near-zero
+   VDS, so the budget bench takes the sign from the node voltages. ngspice's
+   control language has no sgn() or sum(), and they fail silently. Several
+   input-amplifier copies in one deck fail the operating point at gmin
+   1e-15, so the input amplifier's budget bench runs one copy a seed.
+
+4.10 Mismatch budget of the trim chain
+   Each contributor was measured at tt on block benches in bench/block with
+   fixed seeds. The table below lists them, in % of the trimmed gain and
+   in dB, one sigma.
+
+   ==========================================  =================  =======  ======
+   Contributor                                 Bench, samples     Sigma %  dB
+   ==========================================  =================  =======  ======
+   10:63 reference mirror with its trip point  trim_budget, 40    0.72     0.062
+   icmp against idt, two units each            trim_budget, 40    0.82     0.070
+   Half-LSB offset branch                      trim_budget, 40    0.03     0.003
+   DAC step residue                            dac_step, 3        0.46     0.040
+   Gain stage against I0/(2IL)                 stage_budget, 16   0.08     0.007
+   Input amplifier, Cin/Cf and A0              ccia_budget, 6     0.02     0.002
+   Root sum square                                                1.19     0.103
+   ==========================================  =================  =======  ======
+
+   The same benches at ff_hot gave 1.08 % (0.094 dB). Before the change the
+   mirror, the IL copies and the threshold gave 0.25 dB at tt. The gain
+   stage's ratio moves 0.36 dB at ff_hot between 0.85 V and 0.80 V of input
+   common mode, where the input amplifier sits, which is not in the table
+   because the common mode does not vary with mismatch.
 
 5. Benches and simulator
 ------------------------
@@ -311,6 +418,25 @@ LINEXA design notes
    because steps after a logic edge were a few ps and wrdata printed ten
    digits, and the sine fit refused the record. The benches that write
    time records set numdgt to 15.
+
+5.5 Transient operating points taken as figures
+   When gmin and source stepping fail, ngspice falls back to the end of a
+   short transient and prints "Transient op". The trim bench's I0 guard
+   compared only the first solve, so held-code decks that had fallen back
+   gave figures near -81 dB. Every deck bench's post now refuses a log
+   with a fallback, the command benches refuse it when they run ngspice,
+   and the trim bench compares I0 after done in the search deck with I0 at
+   the held-code deck's own operating point.
+
+5.6 Loops bench run order
+   The loops bench reset the netlist for every run, 25 times a corner.
+   Runs are now grouped by gain code and settle level and the probe
+   amplitudes are changed with alter, so the netlist is reset six times.
+
+5.7 Separate operating points
+   An .ac solves its own operating point, so the span, psrr and band
+   benches now run a separate op only where they print its levels. The
+   span bench at tt went from 3.5 to 2.2 minutes with the same figures.
 
 6. Measurements
 ---------------
