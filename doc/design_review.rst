@@ -174,3 +174,94 @@ them in the same form.
      - The loops bench runs the gain stage's loops at codes 0, 8 and 15,
        and the servo in both modes, and prints the worst of each loop.
      - loops
+
+3. Findings on the landed channel
+---------------------------------
+
+The channel as first landed was read again with its CI run, further corners
+and its logs. The table below lists each finding, its severity, the fix and
+the rows or runs that cover it. Figures stand in the README's table of
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - Each OTA input had about 3e-15 S of DC path at ss and 0 C, the order
+       of gmin, so span, psrr, trim and loops had no operating point at
+       some codes and samples at ss_cold.
+     - serious
+     - A PMOS pseudo-resistor a side, gated from a replica diode a few pA
+       below the output common mode, sharing its drain with a PMOS settle
+       switch in an n-well on the output; Cf 0.3 pF and Cin 30 pF (design
+       notes 2.4, 2.7, 2.8). The gain stage's servo hold nodes had the same
+       fault and got the same fix (3.11).
+     - rows dc_path and band_edge (band bench), ota_dc rows, every
+       operating-point bench at every corner and sample with gmin 1e-15
+   * - DR-18
+     - The trimmed gain spread from 55.28 to 56.48 dB at tt with ten
+       samples, because the 5:63 mirror and the single IL copies matched
+       to 3 and 1.8 % one sigma.
+     - serious
+     - A 10:63 mirror of long units in common centroid on 2IL, two bias
+       units each for icmp and idt, a follower on the reference gate while
+       calibrating; budget of 0.103 dB one sigma (design notes 4.4, 4.10).
+     - gain_trim and cal_cycles at three corners with ten samples
+   * - DR-19
+     - The pseudo-resistors and their junctions are silent in .noise, so
+       the noise rows left out about 3 uVrms at ss and 70 C.
+     - serious
+     - The noise bench adds 4kT G a side from the conductance at the
+       operating point through a noise-only element, and prints a
+       breakdown by group (design notes 2.9, 2.10).
+     - noise_tt, noise_ss70 and their stretch rows
+   * - DR-20
+     - A failed operating point fell back to a transient and was taken as
+       a figure, and the trim bench's I0 guard compared the wrong solve.
+     - serious
+     - Every deck bench's post and every command bench refuse a log with a
+       fallback; the trim bench compares I0 after done with the held-code
+       deck's own operating point (design notes 5.5).
+     - unit tests with a planted log (tests/cases/log_fallback.txt), trim
+       (i0_match_pct)
+   * - DR-21
+     - rst_n released inside a clock edge's recovery window could let the
+       tick counter leave reset an edge before cal, and the search would
+       end at code 0.
+     - serious
+     - A two-flop reset synchroniser, asserted at once and released on
+       clk, so every flop leaves reset on one edge; done now rises 59
+       clocks after rst_n.
+     - cal_cycles and port_order (trim); the logic bench that releases
+       reset at a clock edge is not built yet
+   * - DR-22
+     - Four lines of the review, the notes, a comment and the pending
+       list said what was not measured or run.
+     - minor
+     - Each was rewritten to what was measured or run (DR-7 and DR-10
+       rows above, the XMQP comment, the pending list).
+     - reading
+   * - DR-23
+     - The DAC's bit-3 carry had 0.6 LSB of DNL from unequal fingers.
+     - minor
+     - Every bit and the reference built from one w=2 l=4 unit in a
+       common-centroid array with dummies (design notes 1.4, 1.5).
+     - row dnl of signoff/ib_dac.toml at three corners with samples
+   * - DR-24
+     - Mr1 and Mr2 sat in vd_string, away from M1 and M3.
+     - minor
+     - The replica and its If mirror moved into expo_gm and are drawn
+       beside M1 and the M2, M3, M4 row.
+     - expo_fit on the extracted core, trim_window with samples
+   * - DR-25
+     - The planted OTA compensation fault caught nothing, because pm_cmfb
+       had no value at ss_cold.
+     - minor
+     - Follows from DR-17: the loops bench converges at every corner.
+     - faults check of the CI run

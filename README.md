@@ -14,12 +14,24 @@ IL, which sets the channel to 56 dB.
  inp --|Cin|--+--[ ota_fc ]--+-- ap/an --[ gain_stage ]-- outp/outn (2 pF each)
  inn --|Cin|--+   ccia       |            ^ tail I0     ^ CMFB, DC servo (atail = I0/8)
                                           |
- vptat --[ vd_string ]-- vd --[ expo_gm ]-+-- i0c --[ cur_comp ]-- comp
-            ^ gain_code       ^ x               ^ 12.6 IL (5:63)   |
+ vptat --[ vd_string ]-- vp --[ expo_gm ]-+-- i0c --[ cur_comp ]-- comp
+            ^ gain_code       ^ x, If           ^ 12.6 IL (10:63 of 2IL)
             |           [ ib_dac ] <- ib_code   |                  v
             +----------------------------- [ linexa_cal ] <- clk, rst_n, gain_set
  il --[ bias ]-- IL copies, 2IL, OTA bias, cascode references
 ```
+
+The transconductor, the Ib DAC and the gain stage are drawn in Magic from
+the kit's device generators, and every bench simulates their extracted
+netlists. The other blocks are simulated as schematics with estimated wire
+loads. The drawn blocks are listed below with the area that the sign-off's
+extraction reports.
+
+| Block | Area | Picture |
+|---|---|---|
+| expo_gm, transconductor with its threshold replica | 4,860 um2 (153 x 32 um) | doc/layout_expo_gm.png |
+| ib_dac, 6-bit DAC of one unit in common centroid | 6,800 um2 (95 x 72 um) | doc/layout_ib_dac.png |
+| gain_stage, pairs, sources, CMFB and servo | 35,852 um2 (160 x 224 um) | doc/layout_gain_stage.png |
 
 ## 1. Results
 
@@ -83,15 +95,17 @@ The channel's ports are listed below. Logic levels are 0 and vdd.
 
 After power-up, rst_n must stay low for at least 100 us after vdd, il and ib
 are valid, so that every bias and loop has settled before the search starts.
-The logic then holds code 8, runs an 8-clock warm-up slot and decides the
-six DAC bits in 8 clocks each, and raises done at the 57th clock after
-release. From then on gain_code follows gain_set, and the clock may be
-stopped.
+rst_n is released through a two-flop synchroniser, so the logic leaves
+reset on the second clock edge after rst_n rises. It then holds code 8, runs
+an 8-clock warm-up slot and decides the six DAC bits in 8 clocks each, and
+raises done at the 59th clock after rst_n rises. From then on gain_code
+follows gain_set, and the clock may be stopped.
 
 ## 3. Set-up and use
 
 The project needs these tools on the PATH: ngspice 45 with Verilator for
-d_cosim, Python 3 with NumPy, GNU make, and `signoff`, the sign-off command
+d_cosim, Magic with the kit's sky130A set-up under PDK_ROOT, Python 3 with
+NumPy, GNU make, and `signoff`, the sign-off command
 that judges every figure against the locked limits in
 signoff/linexa.limits.toml. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -106,7 +120,11 @@ Two commands do all the set-up on a fresh machine.
 
 `make BENCH CORNER=NAME` runs one bench at one corner (for example
 `make loops CORNER=ss_cold`), and `make check` runs the unit tests alone.
-CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make layout` draws the three blocks into build/layout, `make pictures`
+writes their pictures with KLayout's Python (`PYTHON_EXE=$PYTHON_EXE`), and
+`make crossings` runs one bench a block at the crossings of the ranges,
+outside CI. CI runs `.ci/run`, which installs what it needs and calls
+`make test`.
 
 ## 4. Files
 
@@ -116,10 +134,11 @@ The repository is laid out as follows.
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the top level ip/linexa.spice |
 | rtl/ | Calibration logic and its d_cosim wrapper |
-| bench/ | The sign-off benches, their shared fixture and the command benches trim and loops |
-| bench/block/ | Block testbenches run by hand with ngspice |
+| bench/ | The sign-off benches, their shared fixture, the command benches trim and loops, and the crossing corners |
+| bench/block/ | Block testbenches and mismatch budget benches run by hand with ngspice |
+| layout/ | One Magic script a drawn block |
 | measure/ | Figures computed from bench data (fits, noise, margins, settling) |
 | tests/ | Unit tests of measure/ and their inputs in tests/cases/ |
-| tools/ | Scripts that write the regular netlists, and the d_cosim build |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review and design notes |
+| tools/ | Scripts that write the regular netlists, the d_cosim build and the layout pictures |
+| signoff/ | The channel's configuration, one configuration a drawn block, the locked limits and the pending list |
+| doc/ | Design review, design notes and layout pictures |
