@@ -445,3 +445,40 @@ LINEXA design notes
    A first test case with a 3 % bump made the test law non-monotonic near
    its end, so the fit saw a different worst point than intended. The bump
    is now 8 % at one point of a monotonic law.
+
+7. Crossings of the ranges
+--------------------------
+
+Each block's shortest channel bench was run once at the corners where the
+specification's ranges cross, with `make crossings` (bench/crossings.toml,
+no mismatch, extracted core, the other blocks as schematics). The expo bench
+covers expo_gm, ib_dac and the bias block, span the string and the gain
+stage, band the input amplifier, loops the OTA and the gain stage's loops,
+trim the comparator and the logic, and startup every self-biased block. The
+corners are ss at 0 C and 1.7 V with resistors and capacitors high
+(ss_cold), ff at 70 C and 1.7 V with both low (ff_hot_low), and tt with
+resistors high and capacitors low, and with resistors low and capacitors
+high. The table below lists what each run printed against its row.
+
+=========================  ==========  ===========  ============  ============
+Figure (row)               ss_cold     ff_hot_low   tt, R high    tt, R low
+                                                    C low         C high
+=========================  ==========  ===========  ============  ============
+expo_fit (%)               4.72        4.13         4.11          4.11
+span (dB)                  29.02       28.80        28.97         28.96
+step_min / step_max (dB)   1.78/2.05   1.76/2.08    1.77/2.07     1.83/2.04
+trim_window (dB)           -0.99       -1.13        -0.85         -0.97
+dc_path (ohm)              2.24e12     0.97e12      4.75e12       4.75e12
+band_edge (Hz)             0.21        0.66         0.13          0.10
+pm_ccia / pm_cmfb (deg)    75.0/64.5   89.5/61.2    84.4/59.5     86.2/64.8
+pm_servo (deg)             94.1        80.3         79.3          81.7
+gain_trim (dB)             55.91       55.80        56.04         55.92
+cal_cycles                 59          59           59            59
+startup (us)               75.1        62.6         67.2          67.8
+=========================  ==========  ===========  ============  ============
+
+Every figure met its row at every crossing, and no run fell back to a
+transient operating point, so no block needed mending and no crossing was
+added as a row. The gain stage's own bench (signoff/gain_stage.toml) read
+16.07 dB at ff and 1.7 V against 15.85 to 16.19 dB.
+
