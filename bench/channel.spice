@@ -25,7 +25,7 @@ set noaskquit
 * Steps after a logic edge can be a few ps, so the time column needs more
 * than ten digits to keep rising.
 set numdgt=15
-tran 50n 25m 0 2u uic
+tran 50n 25m 0 10u uic
 let vid = v(sp) - v(sn)
 let vod = v(outp) - v(outn)
 wrdata tone.txt vid vod

@@ -46,7 +46,7 @@ set noaskquit
 * Steps after a logic edge can be a few ps, so the time column needs more
 * than ten digits to keep rising.
 set numdgt=15
-tran 1u 21m 0 2u
+tran 10u 21m 0 10u
 let vid = v(sp) - v(sn)
 let vod = v(outp) - v(outn)
 wrdata tone.txt vid vod

@@ -9,7 +9,8 @@ from pathlib import Path
 from . import ngspice
 
 BENCH = Path(__file__).resolve().parent
-RELEASE_US = 100
+RELEASE_US = 40
+STOP_US = 90
 SYNC = 2
 WARM_UP = 8
 CLOCKS_PER_BIT = 8
@@ -36,20 +37,20 @@ def search_deck(header_path, netlist):
     """Deck 1: the logic in the loop from a powered start, released at RELEASE_US.
 
     The logic leaves its reset state only at the first clock edge, so the operating point has the DAC
-    at code 0. I0 is read 40 us after done, over 9 us, with the found code held by the logic and the
-    transconductor on the gain stage's tail, which is the state that deck 2 solves. Read 12 us after done
-    it was still 0.06 % short at tt.
+    at code 0. The calibration path settles from there within about 20 us. I0 is read from 20 us after
+    done, over 9 us, with the found code held by the logic and the transconductor on the gain stage's
+    tail, which is the state that deck 2 solves. Read 12 us after done it was still 0.06 % short at tt.
     """
     return "\n".join([
         "LINEXA trim, deck 1: calibration search through d_cosim",
         header(header_path), probed(netlist), bench_file("fixture.spice"), bench_file("cal_logic.spice"),
-        f".param t_release={RELEASE_US}u gain_set=8 clock_pulses={RELEASE_US + 110}",
+        f".param t_release={RELEASE_US}u gain_set=8 clock_pulses={RELEASE_US + STOP_US}",
         f'.model calibrator d_cosim simulation="{ngspice.ROOT / "build/cosim/linexa_cal.so"}"',
         "vsupply supply 0 {vdd}", "vcm cm 0 0.9", "vsp sp cm 0", "vsn sn cm 0",
         ".control", "set noaskquit",
-        f"tran 20n {RELEASE_US + 110}u 0 50n",
+        f"tran 20n {RELEASE_US + STOP_US}u 0 50n",
         "let i0 = -i(v.xdut.vprobe_i0)",
-        f"meas tran i0_done avg i0 from={RELEASE_US + 100}u to={RELEASE_US + 109}u",
+        f"meas tran i0_done avg i0 from={RELEASE_US + STOP_US - 10}u to={RELEASE_US + STOP_US - 1}u",
         f"meas tran supply_level find v(supply) at={RELEASE_US - 1}u",
         "let half = supply_level/2",
         "meas tran t_done when v(done)=$&half rise=1",

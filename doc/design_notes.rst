@@ -393,6 +393,22 @@ LINEXA design notes
    common mode, where the input amplifier sits, which is not in the table
    because the common mode does not vary with mismatch.
 
+4.11 DAC gate line kicked by the steered drains
+   In the sign-off run with ten samples at each corner the trimmed gain
+   spread from 55.62 to 56.80 dB, against a budget of 0.103 dB one sigma.
+   At tt the found I0 lay 2 to 3 DAC steps from the code that a static
+   comparison gives, on either side. A steered unit's drain swings about
+   0.8 V between vdd and node x, and the units' overlap capacitance kicked
+   the 3 pF gate line, which the reference diodes (0.5 uS) restored over
+   about 10 us. Ib then read 2.3 % off in the comparator's window after the
+   MSB trial (dac_settle bench at tt, the earlier DAC as schematic), and the
+   search kept or dropped bits on that error. A follower (XBF) with a diode
+   load of about 125 nA (XBD) now drives the gate line from the reference
+   drains, and 0.2 pF at ibref sets the loop's dominant pole. The same bench
+   reads 0.14 % at tt, 0.05 % at ss_cold and 0.10 % at ff_hot (schematic),
+   and the trim bench at tt reads 55.91 to 56.26 dB over ten samples
+   (schematic). The row dac_settle in signoff/ib_dac.toml keeps this case.
+
 5. Benches and simulator
 ------------------------
 
@@ -437,6 +453,26 @@ LINEXA design notes
    An .ac solves its own operating point, so the span, psrr and band
    benches now run a separate op only where they print its levels. The
    span bench at tt went from 3.5 to 2.2 minutes with the same figures.
+
+5.8 Newton iterations spent before gmin stepping
+   The [spice] options held itl1 = 1000 from the time when the held-code
+   operating point needed it (5.1). Since the inputs have their DC paths
+   (2.4) the plain Newton solve never converges from zero, so every
+   operating point spent 1000 iterations before gmin stepping found it.
+   With the default of 100 one operating point of the span bench at tt
+   takes 3 s instead of 7 s, and the expo sweep at tt took 79 s, where it
+   had taken 218 to 336 s at the crossing corners.
+
+5.9 Run time of the long transients
+   The trim bench released reset at 100 us and read I0 50 us after done.
+   The calibration path settles from the operating point within about
+   20 us, and I0 is within 0.03 % of its final value 20 us after done, so
+   reset is released at 40 us and I0 is read from 20 us after done. The
+   code_step and channel benches capped the step at 2 us for a 100 Hz
+   tone. At 10 us the code_step bench at tt gave -0.0383 dB against
+   -0.0382 dB, in 43 s instead of 8.6 minutes. The supply square wave
+   starts at 20 us instead of 250 us, since the output rests at its
+   operating point before it.
 
 6. Measurements
 ---------------

@@ -131,13 +131,14 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 set top $y
 
-# Collectors: ibref on the left, the others on the right in track order
+# Collectors: ibg and ibref on the left, the others on the right in track order
 set index 0
 foreach net [lrange $order 0 end-1] {
     set collector($net) [expr {$width + 1.5 + 0.8 * $index}]
     incr index
 }
 set collector(ibref) -2.0
+set collector(ibg)   -2.8
 
 for {set row 0} {$row < $rows} {incr row} {
     set ybase $rowy($row)
@@ -183,14 +184,14 @@ for {set row 0} {$row < $rows} {incr row} {
         }
     }
 
-    # Gate bus and its m2 line to the ibref collector
+    # Gate bus and its m2 line to the ibg collector, under the ibref one
     if {$first >= 0} {
         rect m1 [expr {$first * $pitch + 0.31}] [expr {$ybase + 2.29}] \
             [expr {$last * $pitch + 4.27}] [expr {$ybase + 2.52}]
         set xv [expr {$first * $pitch + 0.8}]
         via1 $xv [expr {$ybase + 2.405}]
-        rect m2 [expr {$collector(ibref) - 0.2}] [expr {$ybase + 2.275}] $xv [expr {$ybase + 2.535}]
-        via2 $collector(ibref) [expr {$ybase + 2.405}]
+        rect m2 [expr {$collector(ibg) - 0.2}] [expr {$ybase + 2.275}] $xv [expr {$ybase + 2.535}]
+        via2 $collector(ibg) [expr {$ybase + 2.405}]
     }
 }
 
@@ -264,17 +265,71 @@ foreach net [lrange $upper 0 end-1] {
     }
     rect m3 [expr {$start($net) - 0.3}] [expr {$y - 0.2}] $xend [expr {$y + 0.2}]
 }
-rect m3 [expr {$collector(ibref) - 0.2}] -1.0 [expr {$collector(ibref) + 0.2}] $top
+
+# ------------------------------------------------------------------------------
+# Gate line helper
+# ------------------------------------------------------------------------------
+# XBF, XBD and XBC stand right of the switches, under the bit tracks. Two m3
+# lines below the switches take ibref and ibg to their collectors.
+set xf           [expr {6 * $slice + 1.0}]
+set yf           [expr {$ys - 1.5}]
+set xd           [expr {$xf + 2.5}]
+set xm           [expr {$xd + 6.5}]
+set ym           [expr {$yup(s0) - 12.0}]
+set ybottom      [expr {$ym - 0.5}]
+set yd           [expr {$ybottom + 0.77}]
+set yline(ibref) [expr {$ybg - 0.7}]
+set yline(ibg)   [expr {$ybg - 1.5}]
+
+# Collectors and lines
+foreach {net xend} [list ibref [expr {$xm - 1.31}] ibg [expr {$xd + 1.635}]] {
+    set x $collector($net)
+    set y $yline($net)
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $top
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] $xend [expr {$y + 0.2}]
+}
+
+# Follower, its gate pad led out right of the drain
+device xbf nfet_01v8 $xf $yf w 4 l 0.5 nf 1 guard 0 topc 0 botc 1
+rect m1 [expr {$xf + 0.38}] [expr {$yf + 0.035}] [expr {$xf + 1.66}] [expr {$yf + 0.295}]
+riser [expr {$xf + 1.5}] [expr {$yf + 0.165}] $yline(ibref) 1
+riser [expr {$xf + 0.145}] [expr {$yf + 0.6}] $yline(ibg)
+riser [expr {$xf + 0.935}] [expr {$yf + 4.28}] $yup(vdd)
+rect m3 [expr {6 * $slice - 1.2}] [expr {$yup(vdd) - 0.2}] [expr {$xf + 1.135}] [expr {$yup(vdd) + 0.2}]
+
+# Diode load
+device xbd nfet_01v8 $xd $yd w 10 l 1 nf 4 guard 0 topc 1 botc 0
+
+# Gates tied to the drains, sources down to the ring
+rect m1 [expr {$xd + 0.31}] [expr {$yd + 10.29}] [expr {$xd + 5.14}] [expr {$yd + 10.52}]
+foreach dx {1.435 4.015} {
+    rect m1 [expr {$xd + $dx - 0.115}] [expr {$yd + 10.0}] [expr {$xd + $dx + 0.115}] [expr {$yd + 10.52}]
+}
+foreach dx {0.145 2.725 5.305} {
+    rect m1 [expr {$xd + $dx - 0.115}] [expr {$ybottom + 0.2}] [expr {$xd + $dx + 0.115}] [expr {$yd + 0.5}]
+}
+via1v [expr {$xd + 1.435}] $yline(ibg)
+via2v [expr {$xd + 1.435}] $yline(ibg)
+
+# MIM on ibref, its bottom plate down to the ring. Other m3 must keep 1.2 um
+# from the bottom plate and 1.34 um from capm, which sets XBC's height below
+# the s0 track and its via3 1.5 um out.
+device xbc cap_mim_m3_1 $xm $ym w 10 l 10
+rect m4 [expr {$xm - 1.665}] [expr {$yline(ibref) - 0.3}] [expr {$xm + 1.0}] [expr {$yline(ibref) + 0.3}]
+rect via3 [expr {$xm - 1.66}] [expr {$yline(ibref) - 0.16}] [expr {$xm - 1.34}] [expr {$yline(ibref) + 0.16}]
+rect m3 [expr {$xm + 5.8}] [expr {$ybottom + 0.05}] [expr {$xm + 6.2}] [expr {$ym + 0.1}]
+via2 [expr {$xm + 6.0}] [expr {$ybottom + 0.25}]
+via1 [expr {$xm + 6.0}] [expr {$ybottom + 0.25}]
 
 # ------------------------------------------------------------------------------
 # Substrate ties
 # ------------------------------------------------------------------------------
-# A ring on vss around the array and the switches, a strip under the array,
-# and a strip in every row's channel. The NMOS bodies are the substrate, and
-# every n-diffusion stays within 15 um of a tap.
+# A ring on vss around the array, the switches and the gate line helper, a
+# strip under the array, and a strip in every row's channel. The NMOS bodies
+# are the substrate, and every n-diffusion stays within 15 um of a tap.
 set x1 -0.9
 set x2 [expr {$width + 0.5}]
-set y1 [expr {$ybg - 1.2}]
+set y1 $ybottom
 set y2 [expr {$top + 0.9}]
 tap psd $x1 $y1 $x2 [expr {$y1 + 0.5}]
 tap psd $x1 -0.9 $x2 -0.4
