@@ -4,9 +4,11 @@ LINEXA ib_dac settle: Ib in the comparator's window after the MSB trial
 * ==============================================================================
 * The code moves from 32 to 16 at 10 us and back at 60 us, the largest
 * step of the search. The comparator integrates from 3 to 7 us after the
-* code moves, so Ib averaged over that window is compared with Ib 50 us
-* later. The output drives a copy of M1 with M2 and M3 on node x, as in the
-* transconductor.
+* code moves, so Ib averaged over that window is compared with Ib averaged
+* over the last 10 us of the code. Single points of the current through
+* vmeas alternate by a few % at ss_cold, the trapezoidal rule's ringing on
+* the extracted capacitances, so every reading is an average. The output
+* drives a copy of M1 with M2 and M3 on node x, as in the transconductor.
 
 .include ../ip/ib_dac.spice
 
@@ -51,9 +53,9 @@ set noaskquit
 tran 10n 110u 0 50n
 let ib = i(vmeas)
 meas tran window_down avg ib from=13u to=17u
-meas tran settled_down find ib at=59.9u
+meas tran settled_down avg ib from=50u to=60u
 meas tran window_up avg ib from=63u to=67u
-meas tran settled_up find ib at=109.9u
+meas tran settled_up avg ib from=100u to=110u
 let settle_down_pct = 100*abs(window_down/settled_down - 1)
 let settle_up_pct = 100*abs(window_up/settled_up - 1)
 echo "settle_down_pct = $&settle_down_pct"

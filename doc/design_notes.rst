@@ -398,16 +398,29 @@ LINEXA design notes
    spread from 55.62 to 56.80 dB, against a budget of 0.103 dB one sigma.
    At tt the found I0 lay 2 to 3 DAC steps from the code that a static
    comparison gives, on either side. A steered unit's drain swings about
-   0.8 V between vdd and node x, and the units' overlap capacitance kicked
-   the 3 pF gate line, which the reference diodes (0.5 uS) restored over
-   about 10 us. Ib then read 2.3 % off in the comparator's window after the
-   MSB trial (dac_settle bench at tt, the earlier DAC as schematic), and the
-   search kept or dropped bits on that error. A follower (XBF) with a diode
-   load of about 125 nA (XBD) now drives the gate line from the reference
-   drains, and 0.2 pF at ibref sets the loop's dominant pole. The same bench
-   reads 0.14 % at tt, 0.05 % at ss_cold and 0.10 % at ff_hot (schematic),
-   and the trim bench at tt reads 55.91 to 56.26 dB over ten samples
-   (schematic). The row dac_settle in signoff/ib_dac.toml keeps this case.
+   0.8 V between vdd and node x. That swing reached the 3 pF gate line
+   through the units' overlap capacitance and, in the drawn DAC, through
+   15 fF between a bit's track and the gate line's track, and the
+   reference diodes (0.5 uS) restored the line over about 10 us. Ib then
+   read 2.1 % off in the comparator's window after the MSB trial
+   (dac_settle bench at tt, the earlier DAC as schematic), and the search
+   kept or dropped bits on that error. A follower (XBF) with a diode load
+   of about 125 nA (XBD) now drives the gate line from the reference
+   drains, and 0.2 pF at ibref sets the loop's dominant pole. In the first
+   drawing of the helper the ibref track still ran beside the bit 3 track,
+   whose dumped node jumped 0.23 V when bit 4 moved, and ibref took a
+   12 mV kick. The ibref track now runs last in each row's channel, behind
+   the vss track. The dac_settle row in signoff/ib_dac.toml keeps this
+   case and reads 0.12 % at tt, 0.09 % at ss_cold and 0.18 % at ff_hot on
+   the extracted DAC.
+
+4.12 Systematic offset of the trimmed gain
+   With the gate line fixed, ten samples of the trim bench on the drawn
+   core read 56.09 to 56.36 dB at tt, 56.21 dB on average with 0.077 dB one
+   sigma. The gain stage gains more than I0/(2IL), so the comparator's
+   offset sink went from 2 nA (0.8 % of the reference) to 8 nA (3.2 %),
+   which lowers the trimmed gain by 0.21 dB. The budget table of 4.10 was
+   measured with the 2 nA sink and was not run again.
 
 5. Benches and simulator
 ------------------------

@@ -152,10 +152,10 @@ them in the same form.
      - serious
      - The servo's auxiliary pair runs on M4, an eighth of M3, so its
        correction scales with I0 and holds across a code change. The part
-       of the offset that does not scale (the IL copy's mismatch and the
-       servo's residue at code 8) still moves the gain by up to 0.25 dB
-       with mismatch (code_step row in the CI run, schematic), so the row
-       stays unmet (design notes 3.9).
+       of the offset that does not scale (the load-diode offset and the IL
+       share of the CMFB copies) still moves the gain by up to 0.53 dB
+       with four samples at tt (code_step row, extracted core), so the row
+       stays unmet (design notes 3.9, 3.13).
      - code_step row (channel transient with mismatch at tt), block bench
        of gain_stage (transient from code 8 to 15 with 1 mV offset)
    * - SR-2
@@ -265,3 +265,42 @@ results.
      - minor
      - Follows from DR-17: the loops bench converges at every corner.
      - faults check of the CI run
+
+4. Findings of the sign-off run
+-------------------------------
+
+The sign-off run of the repaired channel, with ten samples at each corner
+on the drawn core, showed two more faults. The table below lists them in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-4
+     - The trimmed gain spread from 55.62 to 56.80 dB over 30 samples,
+       because a search step kicked the DAC's gate line through the
+       steered drains and a neighbouring track, and Ib read 2.1 % off in
+       the comparator's window.
+     - serious
+     - A follower with a diode load drives the gate line, 0.2 pF sets the
+       loop's pole at ibref, and the ibref track runs behind the vss track
+       (design notes 4.11). The reference offset now also takes out the
+       gain stage's systematic excess (4.12).
+     - dac_settle row of signoff/ib_dac.toml at three corners, gain_trim
+       at three corners with ten samples
+   * - SR-5
+     - CI took 63 minutes, more than twice its 30-minute budget, mostly in
+       Newton iterations that could not converge and in transients longer
+       or finer than their figures need.
+     - minor
+     - itl1 back to its default, the trim search released at 40 us, the
+       supply square started at 20 us, and 10 us steps for the 100 Hz
+       tones, each checked against the earlier figure (design notes 5.8,
+       5.9).
+     - CI wall and CPU time in the README

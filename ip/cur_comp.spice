@@ -212,14 +212,14 @@ XNB6 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XNB7 vcp  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Half-LSB offset
+* Reference offset
 * ------------------------------------------------------------------------------
-* The search keeps a bit while I0 exceeds the reference, so the reference is
-* set half a DAC step below 12.6 times 2IL/10 and the trimmed I0 lands within
-* half a step of it on either side. The steps run from 1.0 to 2.3 % between
-* codes 8 and 40 (tt), and a wide step catches the threshold more often, so
-* the offset is 0.8 %. Unit O feeds an 8:4 NMOS
-* mirror that sinks 2.0 nA from i0c.
+* The search keeps a bit while I0 exceeds the reference, so the trimmed I0
+* lands up to a DAC step above it. With a sink of 2 nA (0.8 %), ten samples
+* of the trim bench on the drawn core read 56.21 dB on average at tt, since
+* the gain stage gains more than I0/(2IL). The reference is therefore set
+* 3.2 % below 12.6 times 2IL/10: unit O feeds an 8:16 NMOS mirror that
+* sinks 8.0 nA from i0c.
 XND0 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak inversion, 0.5 nA a unit
 XND1 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND2 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -228,10 +228,22 @@ XND4 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XND5 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND6 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND7 ofs  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS0 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4/8 of 4 nA
+XNS0 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16/8 of 4 nA
 XNS1 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS2 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS3 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS4 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS5 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS6 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS7 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS8 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS9 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS10 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS11 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS12 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS13 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS14 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS15 i0c  ofs  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Comparison node

@@ -95,7 +95,11 @@ set map {
     FAFAFAFAFAFAFAF
 }
 array set netof {F ib A s5 B s4 C s3 D s2 E s1 G s0 R ibref X vss}
-set order {vss ib s5 s4 s3 s2 s1 s0 ibref}
+
+# The ibref track comes last, behind the vss track, because a bit line's
+# track beside it coupled 15 fF and a dumped bit's swing kicked the
+# reference drains.
+set order {ib s5 s4 s3 s2 s1 s0 vss ibref}
 
 set pitch   5.0
 set columns 17
@@ -203,7 +207,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # the bit lines from the array's collectors, in the collectors' order so that
 # no collector crosses another net's track. The lower tracks carry the code
 # line and the inverted code (bg), which joins the upper b track.
-set upper {vss ib s5 s4 s3 s2 s1 s0 vdd b}
+set upper {ib s5 s4 s3 s2 s1 s0 vss vdd b}
 set index 0
 foreach net $upper {
     set yup($net) [expr {-2.0 - 0.8 * $index}]
@@ -275,7 +279,7 @@ set xf           [expr {6 * $slice + 1.0}]
 set yf           [expr {$ys - 1.5}]
 set xd           [expr {$xf + 2.5}]
 set xm           [expr {$xd + 6.5}]
-set ym           [expr {$yup(s0) - 12.0}]
+set ym           [expr {$yup(vss) - 12.0}]
 set ybottom      [expr {$ym - 0.5}]
 set yd           [expr {$ybottom + 0.77}]
 set yline(ibref) [expr {$ybg - 0.7}]
@@ -313,7 +317,7 @@ via2v [expr {$xd + 1.435}] $yline(ibg)
 
 # MIM on ibref, its bottom plate down to the ring. Other m3 must keep 1.2 um
 # from the bottom plate and 1.34 um from capm, which sets XBC's height below
-# the s0 track and its via3 1.5 um out.
+# the vss track and its via3 1.5 um out.
 device xbc cap_mim_m3_1 $xm $ym w 10 l 10
 rect m4 [expr {$xm - 1.665}] [expr {$yline(ibref) - 0.3}] [expr {$xm + 1.0}] [expr {$yline(ibref) + 0.3}]
 rect via3 [expr {$xm - 1.66}] [expr {$yline(ibref) - 0.16}] [expr {$xm - 1.34}] [expr {$yline(ibref) + 0.16}]

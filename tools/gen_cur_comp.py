@@ -38,7 +38,7 @@ COPY_CASCODES = 13
 # device of 1 um fingers at l=4 gets a negative pclm.
 SINK = "sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 SINK_DIODE = 8
-SINK_OFFSET = 4
+SINK_OFFSET = 16
 SINK_BIAS = 8
 
 
@@ -125,14 +125,14 @@ BIAS_TEXT = """
 
 OFFSET_TEXT = """
 * ------------------------------------------------------------------------------
-* Half-LSB offset
+* Reference offset
 * ------------------------------------------------------------------------------
-* The search keeps a bit while I0 exceeds the reference, so the reference is
-* set half a DAC step below 12.6 times 2IL/10 and the trimmed I0 lands within
-* half a step of it on either side. The steps run from 1.0 to 2.3 % between
-* codes 8 and 40 (tt), and a wide step catches the threshold more often, so
-* the offset is 0.8 %. Unit O feeds an 8:{copies} NMOS
-* mirror that sinks {sink:.1f} nA from i0c.
+* The search keeps a bit while I0 exceeds the reference, so the trimmed I0
+* lands up to a DAC step above it. With a sink of 2 nA (0.8 %), ten samples
+* of the trim bench on the drawn core read 56.21 dB on average at tt, since
+* the gain stage gains more than I0/(2IL). The reference is therefore set
+* 3.2 % below 12.6 times 2IL/10: unit O feeds an 8:{copies} NMOS mirror that
+* sinks {sink:.1f} nA from i0c.
 """
 
 NODE = """
