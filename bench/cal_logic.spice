@@ -4,15 +4,18 @@
 * The deck sets t_release (rst_n rises), gain_set and clock_pulses, and names the d_cosim
 * library in .model calibrator. Bridge thresholds and levels follow {vdd}.
 
-.param gain_set=8 clock_pulses=200
+.param gain_set=8 clock_pulses=64
 
 * ------------------------------------------------------------------------------
 * Clock and reset
 * ------------------------------------------------------------------------------
-* Rising clock edges fall at 0.5 us past every whole microsecond. The source
-* ends after clock_pulses, well after done, so the stopped clock leaves no
-* breakpoints in a long transient.
-vclk  clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u {clock_pulses})
+* Rising clock edges fall at 0.5 us past every whole microsecond. One edge
+* at 0.5 us puts out the reset state, and the clock then rests until 1.5 us
+* before rst_n rises, since the logic ignores it in reset. It ends after
+* clock_pulses, 3 us after done, so a long transient takes steps only at
+* the edges that the search uses.
+vclkr clk_rst 0       PULSE(0 {vdd} 0.5u 5n 5n 495n 1u 1)
+vclk  clk_src clk_rst PULSE(0 {vdd} {t_release-1.5e-6} 5n 5n 495n 1u {clock_pulses})
 rclk  clk_src clk 1k
 cclk  clk     0   5f
 vrstn rstn_src 0 PWL(0 0 {t_release} 0 {t_release+5n} {vdd})

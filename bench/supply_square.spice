@@ -4,7 +4,7 @@ LINEXA supply_square: output shift under a supply square wave
 * ==============================================================================
 * The square wave swings 10 mV either side of vdd from 20 us, so the mean
 * supply does not move. The output is averaged over 15 us before it starts,
-* where it rests at the operating point, and over 200 us after. The shift
+* where it rests at the operating point, and over 100 us after. The shift
 * is referred to the input by the 100 Hz gain.
 .include blocks.spice
 .include fixture.spice
@@ -25,10 +25,10 @@ set noaskquit
 ac lin 1 100 100
 let gain = mag(v(outp) - v(outn))/mag(v(sp) - v(sn))
 set gain = "$&gain"
-tran 2n 220u 0 20n
+tran 2n 120u 0 25n
 let vod = v(outp) - v(outn)
 meas tran before avg vod from=5u to=20u
-meas tran after  avg vod from=20u to=220u
+meas tran after  avg vod from=20u to=120u
 let shift_uv = 1e6*abs(after - before)/$gain
 echo "shift_uv = $&shift_uv"
 .endc

@@ -44,7 +44,7 @@ def search_deck(header_path, netlist):
     return "\n".join([
         "LINEXA trim, deck 1: calibration search through d_cosim",
         header(header_path), probed(netlist), bench_file("fixture.spice"), bench_file("cal_logic.spice"),
-        f".param t_release={RELEASE_US}u gain_set=8 clock_pulses={RELEASE_US + STOP_US}",
+        f".param t_release={RELEASE_US}u gain_set=8",
         f'.model calibrator d_cosim simulation="{ngspice.ROOT / "build/cosim/linexa_cal.so"}"',
         "vsupply supply 0 {vdd}", "vcm cm 0 0.9", "vsp sp cm 0", "vsn sn cm 0",
         ".control", "set noaskquit",

@@ -472,20 +472,29 @@ LINEXA design notes
    operating point needed it (5.1). Since the inputs have their DC paths
    (2.4) the plain Newton solve never converges from zero, so every
    operating point spent 1000 iterations before gmin stepping found it.
-   With the default of 100 one operating point of the span bench at tt
-   takes 3 s instead of 7 s, and the expo sweep at tt took 79 s, where it
-   had taken 218 to 336 s at the crossing corners.
+   With the default of 100 the sign-off run's span bench at tt sample 1
+   fell back to a transient at code 11 (-142.6 dB), and with 1000 it fell
+   back there too once the DAC had its gate line helper. The channel
+   configuration therefore sets noopiter, so every operating point goes
+   straight to gmin stepping without the doomed Newton solve. That case
+   then converges to 61.93 dB, between 60.04 dB at code 10 and 63.82 dB at
+   code 12, and the run took 113 s against 130 s with the default.
 
 5.9 Run time of the long transients
-   The trim bench released reset at 100 us and read I0 50 us after done.
-   The calibration path settles from the operating point within about
-   20 us, and I0 is within 0.03 % of its final value 20 us after done, so
-   reset is released at 40 us and I0 is read from 20 us after done. The
-   code_step and channel benches capped the step at 2 us for a 100 Hz
-   tone. At 10 us the code_step bench at tt gave -0.0383 dB against
-   -0.0382 dB, in 43 s instead of 8.6 minutes. The supply square wave
-   starts at 20 us instead of 250 us, since the output rests at its
-   operating point before it.
+   The sign-off run took 63 minutes, then 38 minutes after the changes of
+   5.8 and of the first part of this note. The trim bench released reset
+   at 100 us and read I0 50 us after done. The calibration path settles
+   from the operating point within about 20 us, and I0 is within 0.03 %
+   of its final value 20 us after done, so reset is released at 40 us and
+   I0 is read from 20 us after done. The clock gives one edge at 0.5 us
+   for the reset state, rests until 1.5 us before rst_n rises and stops
+   3 us after done, which left the trim bench's figures at tt samples 1
+   and 2 unchanged (56.0139 and 55.9708 dB). The code_step and channel
+   benches capped the step at 2 us for a 100 Hz tone. At 10 us the
+   code_step bench at tt gave -0.0383 dB against -0.0382 dB, in 43 s
+   instead of 8.6 minutes. The supply square wave starts at 20 us instead
+   of 250 us, since the output rests at its operating point before it,
+   and the output is averaged over the 100 us after it starts.
 
 6. Measurements
 ---------------
