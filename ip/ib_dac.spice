@@ -3,28 +3,30 @@
 * ==============================================================================
 * Ib = ibref (32 + D) / 6, within 7 % of 10 ibref (32 + D) / 64. Every unit
 * stays on and is steered either to ib or to vdd. A steered unit's drain
-* still swings by about 0.8 V, and its overlap capacitance kicks the 3 pF gate
-* line, so a follower drives that line (gate line helper below). The sinks
-* have no cascode, because x falls to about 0.22 V at ff and 70 C with the
-* smallest I0.
+* still swings by about 0.8 V and kicks the 3 pF gate line, so a 125 nA
+* mirror chain holds that line (gate line driver below). The sinks have no
+* cascode, because x falls to about 0.22 V at ff and 70 C with the smallest
+* I0.
 *
-* The reference, the fixed part and every bit are built from one unit device,
-* repeated, so the ratios hold at every width effect. The layout places them
-* in one common-centroid array.
+* The fixed part and every bit are built from one unit device, repeated, so
+* their ratios hold at every width effect. The layout places them in one
+* common-centroid array.
 
 .subckt ib_dac vdd vss ibref ib_code5 ib_code4 ib_code3 ib_code2 ib_code1 ib_code0 ib
 
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-* Unit w=2 l=4 at 3.3 nA, IC 0.03. Six units are the nearest whole count to
-* the 6.4 that a ratio of exactly ten would need.
-XR1    ibref ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, IC 0.03
-XR2    ibref ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR3    ibref ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR4    ibref ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR5    ibref ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR6    ibref ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XHA takes ibref as six units would (w=2 l=4 at 3.3 nA, IC 0.03). The six
+* array positions of the earlier reference keep units on the gate line with
+* their drains on vss, so the array's centroid and gate load stay as drawn.
+XHA    ibref ibref vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ six units wide
+XR1    vss   ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2    vss   ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3    vss   ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4    vss   ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR5    vss   ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR6    vss   ibg   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Sinks
@@ -174,15 +176,17 @@ XON0 ib  ib_code0 s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XOF0 vdd b0       s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Gate line helper
+* Gate line driver
 * ------------------------------------------------------------------------------
-* With the reference units as plain diodes the line settled through their
-* 0.5 uS, about 10 us, and a trial's Ib read 2 % off in the comparator's
-* window. The follower and its diode load hold the line through about 6 uS,
-* and XBC sets the loop's dominant pole at ibref, so Ib settles within 0.2 %
-* in 3 us after the MSB trial at every corner.
-XBF   vdd   ibref ibg   vss sky130_fd_pr__nfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ follower, VGS 0.57 V (tt)
-XBD   ibg   ibg   vss   vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=2.9 as=2.9 pd=23.16 ps=23.16  $ 120 to 130 nA at the units' gate voltage
-XBC   ibref vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, about 60 degrees of margin
+* With the reference as a plain diode the line settled through its 0.5 uS,
+* about 10 us, and a trial's Ib read 2 % off in the comparator's window. XHB
+* copies ibref's gate voltage into about 125 nA, and the PMOS mirror returns
+* it to XHG, of XHB's size, so ibg sits at ibref's voltage and is held
+* through about 4 uS. A follower loop in its place did the same in
+* transient but left operating points that gmin stepping could not find.
+XHB   hp    ibref vss   vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=2.9 as=2.9 pd=23.16 ps=23.16
+XHP   hp    hp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long for matching
+XHQ   ibg   hp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHG   ibg   ibg   vss   vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=2.9 as=2.9 pd=23.16 ps=23.16
 
 .ends ib_dac
