@@ -58,6 +58,19 @@ LINEXA design notes
    taps at both ends. A letter that meant both bit 2 and the dummy ring in
    the DAC's map put every dummy drain on s2, which LVS found.
 
+1.9 Random DNL at the major carries
+   After the gate line driver was drawn (4.11) the dnl row read 0.67 LSB
+   at mismatch sample 1 at every corner, 0.61 LSB of it from bit 4's
+   sixteen units against bits 3 to 0. The extracted DAC without mismatch
+   gives even steps of 3.16 nA at tt, and four samples of the schematic at
+   tt reach 0.48 LSB, so the error is random. The draws follow the order
+   of the extracted devices, which the new devices changed, and the
+   earlier drawing's 0.35 LSB came from another draw. The spread was not
+   analysed further. Larger units lower it, and since the gate line is
+   now driven by 125 nA the start-up limit of 1.6 no longer holds them
+   back, but they were not drawn. The row stays unmet in signoff/pending.
+   A step of up to 1.67 LSB still keeps the search monotonic.
+
 2. Input amplifier
 ------------------
 
@@ -400,19 +413,26 @@ LINEXA design notes
    comparison gives, on either side. A steered unit's drain swings about
    0.8 V between vdd and node x. That swing reached the 3 pF gate line
    through the units' overlap capacitance and, in the drawn DAC, through
-   15 fF between a bit's track and the gate line's track, and the
+   15 fF between a bit's track and the reference's track, and the
    reference diodes (0.5 uS) restored the line over about 10 us. Ib then
    read 2.1 % off in the comparator's window after the MSB trial
    (dac_settle bench at tt, the earlier DAC as schematic), and the search
-   kept or dropped bits on that error. A follower (XBF) with a diode load
-   of about 125 nA (XBD) now drives the gate line from the reference
-   drains, and 0.2 pF at ibref sets the loop's dominant pole. In the first
-   drawing of the helper the ibref track still ran beside the bit 3 track,
-   whose dumped node jumped 0.23 V when bit 4 moved, and ibref took a
-   12 mV kick. The ibref track now runs last in each row's channel, behind
-   the vss track. The dac_settle row in signoff/ib_dac.toml keeps this
-   case and reads 0.12 % at tt, 0.09 % at ss_cold and 0.18 % at ff_hot on
-   the extracted DAC.
+   kept or dropped bits on that error.
+
+   A follower from the reference drains with a diode load on the gate
+   line fixed the settling (0.14 % at tt), but the follower loop left
+   operating points that gmin stepping could not find. In the sign-off
+   runs the span bench fell back to a transient at tt sample 1, code 11,
+   and once the solver settings changed at tt sample 9, code 15 (5.8).
+   With the earlier DAC in the same decks both converged. The gate line
+   is now held by an open chain: XHA takes ibref, XHB copies its gate
+   voltage into about 125 nA, and a PMOS mirror returns that current to
+   XHG, of XHB's size, on the gate line. Both failing cases then converge
+   with the default settings, and the dac_settle bench reads 0.05 % at
+   ss_cold and 0.08 % at ff_hot (schematic). In the drawing the reference
+   positions of the array keep their units on the gate line with their
+   drains on vss, and the ibref track no longer runs through the rows.
+   The dac_settle row in signoff/ib_dac.toml keeps this case.
 
 4.12 Systematic offset of the trimmed gain
    With the gate line fixed, ten samples of the trim bench on the drawn
@@ -472,17 +492,17 @@ LINEXA design notes
    operating point needed it (5.1). Since the inputs have their DC paths
    (2.4) the plain Newton solve never converges from zero, so every
    operating point spent 1000 iterations before gmin stepping found it.
-   With the default of 100 the sign-off run's span bench at tt sample 1
-   fell back to a transient at code 11 (-142.6 dB), and with 1000 it fell
-   back there too once the DAC had its gate line helper. The channel
-   configuration therefore sets noopiter, so every operating point goes
-   straight to gmin stepping without the doomed Newton solve. That case
-   then converges to 61.93 dB, between 60.04 dB at code 10 and 63.82 dB at
-   code 12, and the run took 113 s against 130 s with the default.
+   With the default of 100 one operating point of the span bench at tt
+   takes 3 s instead of 7 s, and the expo sweep at tt took 79 s, where it
+   had taken 218 to 336 s at the crossing corners. The settings are now
+   the defaults apart from gmin. With the follower loop in the DAC (4.11)
+   the span bench fell back to a transient at tt sample 1, code 11, with
+   itl1 at 100 or 1000, and at tt sample 9, code 15, with noopiter. With
+   the mirror chain both converge at the defaults.
 
 5.9 Run time of the long transients
-   The sign-off run took 63 minutes, then 38 minutes after the changes of
-   5.8 and of the first part of this note. The trim bench released reset
+   The sign-off run took 63 minutes, then 38 and 28.5 minutes after the
+   changes of 5.8 and of this note. The trim bench released reset
    at 100 us and read I0 50 us after done. The calibration path settles
    from the operating point within about 20 us, and I0 is within 0.03 %
    of its final value 20 us after done, so reset is released at 40 us and

@@ -288,10 +288,12 @@ the same form.
        steered drains and a neighbouring track, and Ib read 2.1 % off in
        the comparator's window.
      - serious
-     - A follower with a diode load drives the gate line, 0.2 pF sets the
-       loop's pole at ibref, and the ibref track runs behind the vss track
-       (design notes 4.11). The reference offset now also takes out the
-       gain stage's systematic excess (4.12).
+     - An open mirror chain of about 125 nA holds the gate line at the
+       reference diode's voltage, and the ibref track no longer runs
+       beside the bit tracks (design notes 4.11). A follower loop, tried
+       first, left operating points that gmin stepping could not find.
+       The reference offset now also takes out the gain stage's
+       systematic excess (4.12).
      - dac_settle row of signoff/ib_dac.toml at three corners, gain_trim
        at three corners with ten samples
    * - SR-5
@@ -299,8 +301,8 @@ the same form.
        Newton iterations that could not converge and in transients longer
        or finer than their figures need.
      - minor
-     - itl1 back to its default, the trim search released at 40 us, the
-       supply square started at 20 us, and 10 us steps for the 100 Hz
-       tones, each checked against the earlier figure (design notes 5.8,
-       5.9).
+     - itl1 back to its default, the trim search released at 40 us with
+       the clock at rest during reset, the supply square started at 20 us,
+       and 10 us steps for the 100 Hz tones, each checked against the
+       earlier figure (design notes 5.8, 5.9).
      - CI wall and CPU time in the README

@@ -81,10 +81,10 @@ proc pin {name x1 y1 x2 y2} {
 # ------------------------------------------------------------------------------
 # Unit array
 # ------------------------------------------------------------------------------
-# Point-symmetric about the unit of bit 0, so every bit, the fixed half (F)
-# and the reference (R) share one centroid. A to G are bits 5 to 0 and X is
-# a dummy inside the array. Rows are listed from the bottom, and a ring of
-# dummies (.) surrounds them.
+# Point-symmetric about the unit of bit 0, so every bit and the fixed half
+# (F) share one centroid. A to G are bits 5 to 0, R is a unit kept on the gate
+# line with its drain on vss, and X is a dummy inside the array. Rows are
+# listed from the bottom, and a ring of dummies (.) surrounds them.
 set map {
     FAFAFAFAFAFAFAF
     AFAFAFAFAFAFAFA
@@ -94,12 +94,9 @@ set map {
     AFAFAFAFAFAFAFA
     FAFAFAFAFAFAFAF
 }
-array set netof {F ib A s5 B s4 C s3 D s2 E s1 G s0 R ibref X vss}
+array set netof {F ib A s5 B s4 C s3 D s2 E s1 G s0 R vss X vss}
 
-# The ibref track comes last, behind the vss track, because a bit line's
-# track beside it coupled 15 fF and a dumped bit's swing kicked the
-# reference drains.
-set order {ib s5 s4 s3 s2 s1 s0 vss ibref}
+set order {ib s5 s4 s3 s2 s1 s0 vss}
 
 set pitch   5.0
 set columns 17
@@ -137,7 +134,7 @@ set top $y
 
 # Collectors: ibg and ibref on the left, the others on the right in track order
 set index 0
-foreach net [lrange $order 0 end-1] {
+foreach net $order {
     set collector($net) [expr {$width + 1.5 + 0.8 * $index}]
     incr index
 }
@@ -158,11 +155,7 @@ for {set row 0} {$row < $rows} {incr row} {
     foreach net $rowtracks($row) {
         set yt [expr {$ybase - 0.5 - $track * $count}]
         set ytrack($net) $yt
-        if {$net eq "ibref"} {
-            rect m2 [expr {$collector(ibref) - 0.2}] [expr {$yt - 0.16}] $width [expr {$yt + 0.16}]
-        } else {
-            rect m2 -0.5 [expr {$yt - 0.16}] [expr {$collector($net) + 0.2}] [expr {$yt + 0.16}]
-        }
+        rect m2 -0.5 [expr {$yt - 0.16}] [expr {$collector($net) + 0.2}] [expr {$yt + 0.16}]
         via2 $collector($net) $yt
         incr count
     }
@@ -188,7 +181,7 @@ for {set row 0} {$row < $rows} {incr row} {
         }
     }
 
-    # Gate bus and its m2 line to the ibg collector, under the ibref one
+    # Gate bus and its m2 line to the ibg collector
     if {$first >= 0} {
         rect m1 [expr {$first * $pitch + 0.31}] [expr {$ybase + 2.29}] \
             [expr {$last * $pitch + 4.27}] [expr {$ybase + 2.52}]
@@ -271,64 +264,87 @@ foreach net [lrange $upper 0 end-1] {
 }
 
 # ------------------------------------------------------------------------------
-# Gate line helper
+# Gate line driver
 # ------------------------------------------------------------------------------
-# XBF, XBD and XBC stand right of the switches, under the bit tracks. Two m3
-# lines below the switches take ibref and ibg to their collectors.
-set xf           [expr {6 * $slice + 1.0}]
-set yf           [expr {$ys - 1.5}]
-set xd           [expr {$xf + 2.5}]
-set xm           [expr {$xd + 6.5}]
-set ym           [expr {$yup(vss) - 12.0}]
-set ybottom      [expr {$ym - 0.5}]
-set yd           [expr {$ybottom + 0.77}]
+# XHA, XHG and XHB stand right of the switches, under the bit tracks, and the
+# PMOS mirror shares one n-well beside them. Two m3 lines below the switches
+# take ibref and ibg to their collectors.
 set yline(ibref) [expr {$ybg - 0.7}]
 set yline(ibg)   [expr {$ybg - 1.5}]
+set ybottom      [expr {$yline(ibg) - 1.4}]
+set yn           [expr {$ybottom + 0.77}]
+set yp           [expr {$yn + 0.4}]
+set xa           [expr {6 * $slice - 0.4}]
+set xg           [expr {$xa + 5.4}]
+set xb           [expr {$xg + 6.2}]
+set xp           [expr {$xb + 6.1}]
+set xq           [expr {$xp + 5.3}]
+set xt           [expr {$xq + 5.4}]
+set yhp          [expr {$yline(ibg) + 3.8}]
 
 # Collectors and lines
-foreach {net xend} [list ibref [expr {$xm - 1.31}] ibg [expr {$xd + 1.635}]] {
+foreach {net ytop xend} [list ibref 1.0 [expr {$xb + 0.8}] ibg $top [expr {$xq + 4.815}]] {
     set x $collector($net)
     set y $yline($net)
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $top
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $ytop
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] $xend [expr {$y + 0.2}]
 }
 
-# Follower, its gate pad led out right of the drain
-device xbf nfet_01v8 $xf $yf w 4 l 0.5 nf 1 guard 0 topc 0 botc 1
-rect m1 [expr {$xf + 0.38}] [expr {$yf + 0.035}] [expr {$xf + 1.66}] [expr {$yf + 0.295}]
-riser [expr {$xf + 1.5}] [expr {$yf + 0.165}] $yline(ibref) 1
-riser [expr {$xf + 0.145}] [expr {$yf + 0.6}] $yline(ibg)
-riser [expr {$xf + 0.935}] [expr {$yf + 4.28}] $yup(vdd)
-rect m3 [expr {6 * $slice - 1.2}] [expr {$yup(vdd) - 0.2}] [expr {$xf + 1.135}] [expr {$yup(vdd) + 0.2}]
+device xha nfet_01v8 $xa $yn w 12 l 4 nf 1 guard 0 topc 1 botc 0
+device xhg nfet_01v8 $xg $yn w 9.2 l 1 nf 4 guard 0 topc 1 botc 0
+device xhb nfet_01v8 $xb $yn w 10 l 1 nf 4 guard 0 topc 1 botc 0
+device xhp pfet_01v8 $xp $yp w 10 l 4 nf 1 guard 0 topc 1 botc 0
+device xhq pfet_01v8 $xq $yp w 10 l 4 nf 1 guard 0 topc 1 botc 0
 
-# Diode load
-device xbd nfet_01v8 $xd $yd w 10 l 1 nf 4 guard 0 topc 1 botc 0
+# NMOS sources down to the ring
+foreach x [list [expr {$xa + 0.145}] [expr {$xg + 0.145}] [expr {$xg + 2.725}] [expr {$xg + 5.305}] \
+               [expr {$xb + 0.145}] [expr {$xb + 2.725}] [expr {$xb + 5.305}]] {
+    rect m1 [expr {$x - 0.115}] [expr {$ybottom + 0.2}] [expr {$x + 0.115}] [expr {$yn + 0.5}]
+}
 
-# Gates tied to the drains, sources down to the ring
-rect m1 [expr {$xd + 0.31}] [expr {$yd + 10.29}] [expr {$xd + 5.14}] [expr {$yd + 10.52}]
+# XHA, diode on ibref
+rect m1 [expr {$xa + 0.31}] [expr {$yn + 12.29}] [expr {$xa + 4.55}] [expr {$yn + 12.52}]
+rect m1 [expr {$xa + 4.32}] [expr {$yn + 12.0}] [expr {$xa + 4.55}] [expr {$yn + 12.52}]
+via1v [expr {$xa + 4.435}] $yline(ibref)
+via2v [expr {$xa + 4.435}] $yline(ibref)
+
+# XHG, diode on ibg, 8 % narrower than XHB
+rect m1 [expr {$xg + 0.31}] [expr {$yn + 9.49}] [expr {$xg + 5.14}] [expr {$yn + 9.72}]
 foreach dx {1.435 4.015} {
-    rect m1 [expr {$xd + $dx - 0.115}] [expr {$yd + 10.0}] [expr {$xd + $dx + 0.115}] [expr {$yd + 10.52}]
+    rect m1 [expr {$xg + $dx - 0.115}] [expr {$yn + 9.2}] [expr {$xg + $dx + 0.115}] [expr {$yn + 9.72}]
 }
-foreach dx {0.145 2.725 5.305} {
-    rect m1 [expr {$xd + $dx - 0.115}] [expr {$ybottom + 0.2}] [expr {$xd + $dx + 0.115}] [expr {$yd + 0.5}]
-}
-via1v [expr {$xd + 1.435}] $yline(ibg)
-via2v [expr {$xd + 1.435}] $yline(ibg)
+via1v [expr {$xg + 1.435}] $yline(ibg)
+via2v [expr {$xg + 1.435}] $yline(ibg)
 
-# MIM on ibref, its bottom plate down to the ring. Other m3 must keep 1.2 um
-# from the bottom plate and 1.34 um from capm, which sets XBC's height below
-# the vss track and its via3 1.5 um out.
-device xbc cap_mim_m3_1 $xm $ym w 10 l 10
-rect m4 [expr {$xm - 1.665}] [expr {$yline(ibref) - 0.3}] [expr {$xm + 1.0}] [expr {$yline(ibref) + 0.3}]
-rect via3 [expr {$xm - 1.66}] [expr {$yline(ibref) - 0.16}] [expr {$xm - 1.34}] [expr {$yline(ibref) + 0.16}]
-rect m3 [expr {$xm + 5.8}] [expr {$ybottom + 0.05}] [expr {$xm + 6.2}] [expr {$ym + 0.1}]
-via2 [expr {$xm + 6.0}] [expr {$ybottom + 0.25}]
-via1 [expr {$xm + 6.0}] [expr {$ybottom + 0.25}]
+# XHB, gate on ibref and drains on hp
+rect m1 [expr {$xb + 0.31}] [expr {$yn + 10.29}] [expr {$xb + 5.14}] [expr {$yn + 10.52}]
+riser [expr {$xb + 0.6}] [expr {$yn + 10.405}] $yline(ibref) 1
+foreach dx {1.435 4.015} {
+    via1 [expr {$xb + $dx}] $yhp
+}
+rect m2 [expr {$xb + 1.435}] [expr {$yhp - 0.16}] [expr {$xp + 4.615}] [expr {$yhp + 0.16}]
+via1 [expr {$xp + 4.615}] $yhp
+
+# PMOS gates and XHP's drain on hp
+rect m1 [expr {$xp + 0.49}] [expr {$yp + 10.515}] [expr {$xq + 4.45}] [expr {$yp + 10.745}]
+rect m1 [expr {$xp + 4.5}] [expr {$yp + 10.0}] [expr {$xp + 4.73}] [expr {$yp + 10.745}]
+
+# XHQ's drain on ibg
+riser [expr {$xq + 4.615}] [expr {$yline(ibg) + 1.8}] $yline(ibg)
+
+# N-well, its tap and the sources on vdd
+rect nwell $xp $yp [expr {$xt + 0.8}] [expr {$yp + 11.0}]
+tap nsd $xt [expr {$yp + 0.3}] [expr {$xt + 0.5}] [expr {$yp + 10.3}]
+foreach x [list [expr {$xp + 0.325}] [expr {$xq + 0.325}] [expr {$xt + 0.25}]] {
+    via1v $x $yup(vdd)
+    via2v $x $yup(vdd)
+}
+rect m3 [expr {6 * $slice - 1.2}] [expr {$yup(vdd) - 0.2}] [expr {$xt + 0.45}] [expr {$yup(vdd) + 0.2}]
 
 # ------------------------------------------------------------------------------
 # Substrate ties
 # ------------------------------------------------------------------------------
-# A ring on vss around the array, the switches and the gate line helper, a
+# A ring on vss around the array, the switches and the gate line driver, a
 # strip under the array, and a strip in every row's channel. The NMOS bodies
 # are the substrate, and every n-diffusion stays within 15 um of a tap.
 set x1 -0.9
