@@ -59,7 +59,7 @@ rtap   tap vp 30k
 btap8  tap8 0 v = 0.25*10/23*(temper + 273.15)/300.15
 
 .control
-dc vsweep -0.25 0.45 0.002
+dc vsweep -0.25 0.45 0.004
 let i0 = -i(vpair)
 wrdata expo_i0.txt i0
 meas dc i0_c08 find i0 when v(tap)=v(tap8)

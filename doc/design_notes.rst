@@ -319,6 +319,21 @@ LINEXA design notes
    pseudo-resistor and switch are drawn without rings and overlap on the
    shared contact column.
 
+3.15 All-off state left as a second solution
+   In the sign-off run the span bench at tt sample 6, code 9, found no
+   operating point with gmin 1e-15, whatever the Newton, gmin and source
+   stepping settings (itl1 100 or 1000, noopiter, 100 gmin or source
+   steps). The transient that ngspice then falls back to ends with both
+   outputs, tail, atail and acs at 0 V and the PMOS sources' gates at vdd,
+   which is the all-off state of 3.1. The start-up devices act through
+   the auxiliary diodes, and with acs, gp and gn all at vss they pass no
+   current, so nothing pulls the stage out of that state. The startup and channel benches, which ramp
+   the supply over 10 us, start every time. A start-up device that feeds
+   the outputs or pulls the sources' gates while the outputs sit near vss,
+   and is off in operation, would remove the state. It was not designed
+   or drawn, and the rows that the failing runs feed stay in
+   signoff/pending.
+
 4. Calibration loop
 -------------------
 

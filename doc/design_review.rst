@@ -153,7 +153,7 @@ them in the same form.
      - The servo's auxiliary pair runs on M4, an eighth of M3, so its
        correction scales with I0 and holds across a code change. The part
        of the offset that does not scale (the load-diode offset and the IL
-       share of the CMFB copies) still moves the gain by up to 0.53 dB
+       share of the CMFB copies) still moves the gain by up to 0.54 dB
        with four samples at tt (code_step row, extracted core), so the row
        stays unmet (design notes 3.9, 3.13).
      - code_step row (channel transient with mismatch at tt), block bench
@@ -269,8 +269,8 @@ results.
 4. Findings of the sign-off run
 -------------------------------
 
-The sign-off run of the repaired channel, with ten samples at each corner
-on the drawn core, showed two more faults. The table below lists them in
+The sign-off runs of the repaired channel, with ten samples at each corner
+on the drawn core, showed three more faults. The table below lists them in
 the same form.
 
 .. list-table::
@@ -306,3 +306,13 @@ the same form.
        and 10 us steps for the 100 Hz tones, each checked against the
        earlier figure (design notes 5.8, 5.9).
      - CI wall and CPU time in the README
+   * - SR-6
+     - At tt mismatch sample 6, gain code 9, the span bench finds no
+       operating point under any solver setting tried, and the transient
+       it falls back to ends in the gain stage's all-off state.
+     - serious
+     - Open. The start-up devices act through the auxiliary diodes and
+       pass nothing when acs, gp and gn all sit at vss. A device that feeds
+       the outputs while they sit near vss is needed (design notes 3.15).
+     - span bench with ten samples at tt; rows span, step_min, step_max,
+       ota_dc_span and trim_window stay in signoff/pending

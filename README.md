@@ -35,48 +35,60 @@ extraction reports.
 
 ## 1. Results
 
-All figures below come from one CI run of `make test` on a clean clone
-(`signoff run signoff/linexa.toml`, schematic netlists with estimated wire
-loads, no layout yet). Rows with samples were run with mismatch at fixed
-seeds, and the typical value gives the range over the samples. The table
-lists every row of the specification and the project's own rows.
+All figures below come from one CI run of `.ci/run` on a clean clone with an
+empty HOME (`make test`, 8 parallel jobs), the run recorded at the end of
+this section. The channel's benches simulate expo_gm, ib_dac and gain_stage
+from their extracted layouts (capacitance only) and the other blocks from
+their schematics with estimated wire loads. signoff labels such a run "on
+the schematic", because four blocks have no layout yet. The block rows come
+from each drawn block's own configuration on its extracted layout. Rows with
+samples ran with mismatch at fixed seeds, and a range gives the least and
+greatest value over the samples.
 
-| Row | Limit | Typical (tt) | Met at tt | Other corners |
-|---|---|---|---|---|
-| main_tt, channel gain after self-trim | 55.5 to 56.5 dB | 56.06 dB (code 23, 57 clocks) | yes | |
-| main_corners | 55.5 to 56.5 dB | 56.06 dB | yes | ss_cold 56.11 dB, ff_hot 55.87 dB |
-| gain_trim, held code with mismatch | 55.5 to 56.5 dB | 55.28 to 56.48 dB | no | ff_hot 55.06 to 56.52 dB; ss_cold 7 of 10 held-code operating points fail |
-| cal_cycles | at most 64 | 57 | yes | 57 in every run that finished |
-| span, code 0 to 15 | 25.5 to 34.5 dB | 28.81 to 29.09 dB | yes | ff_hot 28.52 to 28.74 dB; ss_cold some codes fail to converge |
-| step_min | at least 1 dB | 1.79 dB | yes | ff_hot 1.78 dB |
-| step_max | at most 3 dB | 2.03 dB | yes | ff_hot 2.02 dB |
-| expo_fit, 30 nA to 3 uA | at most 10 % | 4.12 % | yes | ss_cold 4.71 %, ff_hot 4.10 % |
-| noise_tt, 1 Hz to 1 kHz at code 15 | at most 6 uVrms | 5.02 uVrms | yes | |
-| noise_ss70 | at most 6 uVrms | | | ss at 70 C 5.10 uVrms, met |
-| noise stretch rows | at most 4 uVrms | 5.02 uVrms | no (stretch) | ss at 70 C 5.10 uVrms |
-| psrr at 1 kHz | at least 50 dB | 85.9 dB worst | yes | ff_hot 89.0 dB; ss_cold some codes fail to converge |
-| power at code 15 | at most 30 uW | 13.80 uW | yes | |
-| supply_square_stretch | at most 20 uV | 0.015 uV worst of 4 samples | yes (stretch) | |
-| pm_ccia | at least 60 deg | 83.8 deg | yes | ff_hot 83.4 deg; ss_cold no operating point |
-| pm_cmfb | at least 45 deg | 64.5 deg | yes | ff_hot 63.7 deg; ss_cold no operating point |
-| pm_servo | at least 45 deg | 78.7 deg | yes | ff_hot 78.5 deg; ss_cold no operating point |
-| startup | at most 100 us | 68.9 us | yes | ss_cold 73.6 us, ff_hot 65.3 us |
-| model_gain | at most 0.5 dB | not built | | |
-| logic, reset and flow rows | see the specification | not built | | |
-| ota_dc rows (own) | at most 10 mV | 1.15 mV worst | yes | ff_hot 0.02 mV; ss_cold up to 870 mV where the operating point failed |
-| trim_window (own) | -3.2 to 1.4 dB | -2.81 to 0.02 dB | yes | ff_hot -2.73 to -0.19 dB |
-| code_step (own) | -0.2 to 0.2 dB | -0.04 to 0.25 dB | no | |
-| port_order, cal_err_clear (own) | 0 | 0 | yes | 0 in every run that finished |
+The table lists every row of the specification that the design has built,
+and the project's own rows.
 
-Every unmet row and every part not yet built is listed with its reason in
-signoff/pending, which CI prints. The run ends with SIGNOFF OPEN, so nothing
-is signed off yet. The open design items are the operating point of the
-input amplifier at ss_cold, the spread of the trimmed gain with mismatch and
-the gain error after a code change (doc/design_notes.rst, sections 2.4 and
-3.9).
+| Row | Limit | tt | ss_cold | ff_hot | Met |
+|---|---|---|---|---|---|
+| gain_trim, held code, 10 samples | 55.5 to 56.5 dB | 55.77 to 56.21 dB | 55.71 to 56.23 dB | 55.72 to 56.17 dB | yes |
+| cal_cycles, 10 samples | at most 64 | 59 | 59 | 59 | yes |
+| span, code 0 to 15, 10 samples | 25.5 to 34.5 dB | 28.76 to 29.03 dB (9 samples) | 28.67 to 29.05 dB | 28.58 to 28.91 dB | no value at tt sample 6 |
+| step_min, 10 samples | at least 1 dB | 1.72 dB | 1.73 dB | 1.72 dB | no value at tt sample 6 |
+| step_max, 10 samples | at most 3 dB | 2.11 dB | 2.11 dB | 2.10 dB | no value at tt sample 6 |
+| expo_fit, 30 nA to 3 uA | at most 10 % | EXPO_TT | EXPO_SS | EXPO_FF | yes |
+| noise_tt, noise_ss70, 1 Hz to 1 kHz, code 15 | at most 6 uVrms (stretch 4) | 2.99 uVrms | 3.18 uVrms at 70 C | | yes, stretch met |
+| psrr at 1 kHz, 10 samples | at least 50 dB | 89.2 dB | 65.6 dB | 94.5 dB | yes |
+| power at code 15 | at most 30 uW | 14.34 uW | | | yes |
+| supply_square_stretch, 4 samples | at most 20 uV | 0.004 uV | | | yes (stretch) |
+| main_tt, main_corners, channel after self-trim | 55.5 to 56.5 dB | 55.87 dB | 55.98 dB | 55.92 dB | yes |
+| pm_ccia | at least 60 deg | 85.3 deg | 75.0 deg | 89.6 deg | yes |
+| pm_cmfb | at least 45 deg | 62.6 deg | 64.8 deg | 60.7 deg | yes |
+| pm_servo | at least 45 deg | 80.4 deg | 92.9 deg | 80.5 deg | yes |
+| startup | at most 100 us | 67.8 us | 75.2 us | 62.8 us | yes |
+| model_gain, logic, reset and flow rows | see the specification | not built | | | |
+| ota_dc rows (own), every bench | at most 10 mV | 0.002 mV worst | 0.0003 mV worst | 0.0002 mV worst | yes, span bench at tt sample 6 no value |
+| dc_path (own) | at most 1e13 ohm | 4.75e12 ohm | 2.24e12 ohm | 0.96e12 ohm | yes |
+| band_edge (own) | at most 1 Hz | 0.11 Hz | 0.21 Hz | 0.66 Hz | yes |
+| trim_window (own), 10 samples | -3.2 to 1.4 dB | -1.62 to 0.38 dB (9 samples) | -0.95 to 1.18 dB | -2.26 to -0.47 dB | no value at tt sample 6 |
+| code_step (own), 4 samples | -0.2 to 0.2 dB | -0.04 to 0.54 dB | | | no |
+| port_order, cal_err_clear (own), 10 samples | 0 | 0 | 0 | 0 | yes |
+| expo_gm: expo_fit on the block alone | at most 10 % | 4.18 % | 4.66 % | 4.44 % | yes |
+| gain_stage: stage_gain at I0 = 12.6 IL | 15.85 to 16.19 dB | 16.12 dB | 16.14 dB | 16.07 dB | yes |
+| ib_dac: dnl, 4 samples | at most 0.5 LSB | 0.08 to 0.61 LSB | 0.09 to 0.67 LSB | 0.07 to 0.54 LSB | no |
+| ib_dac: dac_settle | at most 0.5 % | 0.16 % | 0.15 % | 0.19 % | yes |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 parallel
-jobs) took 1337 s of wall time and 162 min of CPU time.
+The three drawn blocks pass DRC, LVS and extraction in their own
+configurations. The layout fault tests/faults/expo_well_contact.patch is
+caught by LVS, and the circuit fault tests/faults/ota_comp_cap.patch by
+pm_cmfb. Every unmet row and every part not yet built is listed with its
+reason in signoff/pending, which CI prints, so linexa and ib_dac end with
+SIGNOFF OPEN and expo_gm and gain_stage with SIGNOFF PASS. Nothing of the
+channel is signed off yet. The open design items are the gain stage's
+all-off state, which leaves one span run without an operating point
+(doc/design_notes.rst, 3.15), the gain error after a code change (3.9,
+3.13) and the DAC's random DNL (1.9).
+
+CI_TIME_LINE
 
 ## 2. Operation
 
