@@ -31,8 +31,8 @@ LINEXA design notes
    nonlinearity. The ib_dac bench (the DAC alone, 64 codes) read 0.31 LSB at
    code 4 on the old DAC and 0.003 LSB at tt once every bit was built from
    one w=2 l=4 unit, which confirms the unequal finger widths as the cause.
-   With mismatch the worst of twelve samples at the three corners is
-   0.39 LSB (extracted), the unit's 3.1 % sigma at the MSB carry.
+   With mismatch the worst of twelve samples at the three corners was
+   0.39 LSB on the first drawing (extracted). The redrawn DAC is in 1.9.
 
 1.5 Reference in whole units
    With the reference drawn as six units, Ib is ibref (32 + D)/6, 6.7 %
@@ -517,7 +517,8 @@ LINEXA design notes
 
 5.9 Run time of the long transients
    The sign-off run took 63 minutes, then 38 and 28.5 minutes after the
-   changes of 5.8 and of this note. The trim bench released reset
+   changes of 5.8 and of this note, and 31.6 minutes once the DAC had its
+   mirror chain and the expo sweep 4 mV steps. The trim bench released reset
    at 100 us and read I0 50 us after done. The calibration path settles
    from the operating point within about 20 us, and I0 is within 0.03 %
    of its final value 20 us after done, so reset is released at 40 us and

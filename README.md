@@ -55,7 +55,7 @@ and the project's own rows.
 | span, code 0 to 15, 10 samples | 25.5 to 34.5 dB | 28.76 to 29.03 dB (9 samples) | 28.67 to 29.05 dB | 28.58 to 28.91 dB | no value at tt sample 6 |
 | step_min, 10 samples | at least 1 dB | 1.72 dB | 1.73 dB | 1.72 dB | no value at tt sample 6 |
 | step_max, 10 samples | at most 3 dB | 2.11 dB | 2.11 dB | 2.10 dB | no value at tt sample 6 |
-| expo_fit, 30 nA to 3 uA | at most 10 % | EXPO_TT | EXPO_SS | EXPO_FF | yes |
+| expo_fit, 30 nA to 3 uA | at most 10 % | 4.14 % | 4.64 % | 4.00 % | yes |
 | noise_tt, noise_ss70, 1 Hz to 1 kHz, code 15 | at most 6 uVrms (stretch 4) | 2.99 uVrms | 3.18 uVrms at 70 C | | yes, stretch met |
 | psrr at 1 kHz, 10 samples | at least 50 dB | 89.2 dB | 65.6 dB | 94.5 dB | yes |
 | power at code 15 | at most 30 uW | 14.34 uW | | | yes |
@@ -88,7 +88,11 @@ all-off state, which leaves one span run without an operating point
 (doc/design_notes.rst, 3.15), the gain error after a code change (3.9,
 3.13) and the DAC's random DNL (1.9).
 
-CI_TIME_LINE
+The run of `.ci/run` that gave these figures took 1897 s (31.6 minutes) of
+wall time for `make test` on 8 cores, with 219.6 minutes of user and
+2.1 minutes of system CPU time. That is over the 30-minute budget. Of the channel's bench
+runs, the trim bench's 30 searches took 46 % of the time and the span
+bench's 30 runs 25 % (doc/design_notes.rst, 5.9).
 
 ## 2. Operation
 
