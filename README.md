@@ -90,9 +90,9 @@ all-off state, which leaves one span run without an operating point
 
 The run of `.ci/run` that gave these figures took 1897 s (31.6 minutes) of
 wall time for `make test` on 8 cores, with 219.6 minutes of user and
-2.1 minutes of system CPU time. That is over the 30-minute budget. Of the channel's bench
-runs, the trim bench's 30 searches took 46 % of the time and the span
-bench's 30 runs 25 % (doc/design_notes.rst, 5.9).
+2.1 minutes of system CPU time. That is over the 30-minute budget. Of the
+channel's bench runs, the trim bench's 30 searches took 46 % of the time
+and the span bench's 30 runs 25 % (doc/design_notes.rst, 5.9).
 
 ## 2. Operation
 
