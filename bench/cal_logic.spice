@@ -1,8 +1,8 @@
 * ==============================================================================
 * cal_logic.spice -- calibration logic in the loop through d_cosim
 * ==============================================================================
-* The deck sets t_release (rst_n rises), gain_set and clock_pulses, and names the d_cosim
-* library in .model calibrator. Bridge thresholds and levels follow {vdd}.
+* The deck sets t_release (rst_n rises) and gain_set, may set clock_pulses, and names the
+* d_cosim library in .model calibrator. Bridge thresholds and levels follow {vdd}.
 
 .param gain_set=8 clock_pulses=64
 
