@@ -250,8 +250,11 @@ results.
    * - DR-23
      - The DAC's bit-3 carry had 0.6 LSB of DNL from unequal fingers.
      - minor
-     - Every bit and the reference built from one w=2 l=4 unit in a
-       common-centroid array with dummies (design notes 1.4, 1.5).
+     - Every bit built from one w=2 l=4 unit in a common-centroid array
+       with dummies (design notes 1.4, 1.5). The reference now sits
+       outside the array in the gate line driver (4.11). The random DNL
+       still reaches 0.67 LSB at one of four samples, so the row stays
+       unmet (1.9).
      - row dnl of signoff/ib_dac.toml at three corners with samples
    * - DR-24
      - Mr1 and Mr2 sat in vd_string, away from M1 and M3.
@@ -304,7 +307,8 @@ the same form.
      - itl1 back to its default, the trim search released at 40 us with
        the clock at rest during reset, the supply square started at 20 us,
        and 10 us steps for the 100 Hz tones, each checked against the
-       earlier figure (design notes 5.8, 5.9).
+       earlier figure (design notes 5.8, 5.9). CI still takes 31.6
+       minutes, over the budget.
      - CI wall and CPU time in the README
    * - SR-6
      - At tt mismatch sample 6, gain code 9, the span bench finds no
