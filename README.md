@@ -88,11 +88,13 @@ all-off state, which leaves one span run without an operating point
 (doc/design_notes.rst, 3.15), the gain error after a code change (3.9,
 3.13) and the DAC's random DNL (1.9).
 
-The run of `.ci/run` that gave these figures took 1897 s (31.6 minutes) of
-wall time for `make test` on 8 cores, with 219.6 minutes of user and
-2.1 minutes of system CPU time. That is over the 30-minute budget. Of the
-channel's bench runs, the trim bench's 30 searches took 46 % of the time
-and the span bench's 30 runs 25 % (doc/design_notes.rst, 5.9).
+The last run of `.ci/run`, on commit f595797, gave the same figures and
+took 1760 s (29.3 minutes) of wall time for `make test` on 8 cores, with
+202.8 minutes of user and 2.0 minutes of system CPU time. The run before
+it, on the same circuits and benches, took 1897 s, so the time sits at
+the 30-minute budget and can pass or miss it. Of the channel's bench runs,
+the trim bench's 30 searches take 46 % of the time and the span bench's 30
+runs 25 % (doc/design_notes.rst, 5.9).
 
 ## 2. Operation
 
