@@ -517,8 +517,9 @@ LINEXA design notes
 
 5.9 Run time of the long transients
    The sign-off run took 63 minutes, then 38 and 28.5 minutes after the
-   changes of 5.8 and of this note, and 31.6 and then 29.3 minutes on the same circuits once the DAC had
-   its mirror chain and the expo sweep 4 mV steps. The trim bench released reset
+   changes of 5.8 and of this note, and 31.6 and then 29.3 minutes on
+   the same circuits once the DAC had its mirror chain and the expo sweep
+   4 mV steps. The trim bench released reset
    at 100 us and read I0 50 us after done. The calibration path settles
    from the operating point within about 20 us, and I0 is within 0.03 %
    of its final value 20 us after done, so reset is released at 40 us and
