@@ -319,20 +319,23 @@ LINEXA design notes
    pseudo-resistor and switch are drawn without rings and overlap on the
    shared contact column.
 
-3.15 All-off state left as a second solution
+3.15 No operating point at tt from the servo's bias lines
    In the sign-off run the span bench at tt sample 6, code 9, found no
    operating point with gmin 1e-15, whatever the Newton, gmin and source
-   stepping settings (itl1 100 or 1000, noopiter, 100 gmin or source
-   steps). The transient that ngspice then falls back to ends with both
-   outputs, tail, atail and acs at 0 V and the PMOS sources' gates at vdd,
-   which is the all-off state of 3.1. The start-up devices act through
-   the auxiliary diodes, and with acs, gp and gn all at vss they pass no
-   current, so nothing pulls the stage out of that state. The startup and channel benches, which ramp
-   the supply over 10 us, start every time. A start-up device that feeds
-   the outputs or pulls the sources' gates while the outputs sit near vss,
-   and is off in operation, would remove the state. It was not designed
-   or drawn, and the rows that the failing runs feed stay in
-   signoff/pending.
+   stepping settings tried. The transient that ngspice falls back to ends
+   with both outputs near vss, and it was first read as the all-off state
+   of 3.1. It is not a solution: a 2 ms transient of the same deck settles
+   with both outputs near 1 V, and the operating point converges with gmin
+   1e-14. Between gmin 1e-12 and 1e-13 the nodes that moved most were vsp
+   and vsn, the pseudo-resistors' gate lines, which carry about 3 pA, and
+   at tt the first (dynamic) gmin stepping failed in 17 of the deck's 18
+   solves. A 0.75 pA sink added to each line in a copy of the deck let
+   that stepping pass in all 18. XND is now half as wide (w=80), which
+   doubles the lines' current and the pseudo-resistors' conductance. The
+   span bench at tt with ten samples then passed the first stepping in
+   every solve and took about half the time, and the band bench read
+   edges of 0.120, 0.212 and 0.660 Hz at tt, ss_cold and ff_hot against
+   0.109, 0.207 and 0.660 Hz before (signoff sim, extracted stage).
 
 4. Calibration loop
 -------------------

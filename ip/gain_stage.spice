@@ -228,7 +228,7 @@ XPD  vdm  vdm   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.
 * and the switch share one drain, which leaves 0.58 um of it. The NMOS
 * pairs this replaces fell to 6e10 ohm at ff and 70 C, and the servo put the
 * channel's lower band edge at 7.8 Hz at code 15.
-XRP lpp vsp     outp outp sky130_fd_pr__pfet_01v8 w=0.5 l=20   ad=0.073 as=0.145 pd=0.79 ps=1.58  $ 4e12 ohm at ss and 0 C, 2e13 ohm at ff and 70 C
+XRP lpp vsp     outp outp sky130_fd_pr__pfet_01v8 w=0.5 l=20   ad=0.073 as=0.145 pd=0.79 ps=1.58  $ 2e12 ohm at ss and 0 C, 9e12 ohm at ff and 70 C
 XSP lpp settleb outp outp sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.073 as=0.145 pd=0.79 ps=1.58  $ about 50 kohm on, l=0.25 so its gate contact clears the resistor's
 XRN lpn vsn     outn outn sky130_fd_pr__pfet_01v8 w=0.5 l=20   ad=0.073 as=0.145 pd=0.79 ps=1.58
 XSN lpn settleb outn outn sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.073 as=0.145 pd=0.79 ps=1.58
@@ -242,15 +242,16 @@ XIN settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * ------------------------------------------------------------------------------
 * Gate bias of the pseudo-resistors
 * ------------------------------------------------------------------------------
-* A wide short PMOS diode from each output carries a few pA, so its gate sits
-* where the long pseudo-resistor conducts about 1e-13 S whatever the output
-* level. At 70 C the replica's own drain junctions take part of the sink
-* current, so the pseudo-resistor weakens where the junctions on the hold
-* node grow.
+* A wide short PMOS diode from each output carries about 6 pA, so its gate
+* sits where the long pseudo-resistor conducts about 2e-13 S whatever the
+* output level. At 70 C the replica's own drain junctions take part of the
+* sink current, so the pseudo-resistor weakens where the junctions on the
+* hold node grow. At 3 pA the first gmin stepping failed at tt in nearly
+* every solve, and one span run found no operating point at all.
 XMC1 mc  ibias mc1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ two long units in series, about 4 nA from IL
 XMC2 mc1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XND  mc  mc    vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2  $ wide diode for a large ratio to the sinks
-XNP  vsp mc    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 3 pA
+XND  mc  mc    vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9  $ wide diode for a large ratio to the sinks
+XNP  vsp mc    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 6 pA
 XNN  vsn mc    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XREPP vsp vsp outp outp sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5  $ 24 fingers, drains shared
 XREPN vsn vsn outn outn sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5

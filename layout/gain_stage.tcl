@@ -438,7 +438,7 @@ set far [channel {settleb vdd outp vsp vsn outn ibias vbc vsu gp gn vbp gpx gnx 
 # ------------------------------------------------------------------------------
 row up [expr {$far + 0.8 + 11.57}]
 set x [run $x0 vss {
-    {xnd n 160 1 {vss mc mc} 16} {xnp n 0.5 20 {vsp mc vss}} {xnn n 0.5 20 {vsn mc vss}}
+    {xnd n 80 1 {vss mc mc} 8} {xnp n 0.5 20 {vsp mc vss}} {xnn n 0.5 20 {vsn mc vss}}
     {xin n 0.42 0.15 {settleb settle vss}}}]
 run [expr {$x + 3.0}] vdd {
     {xmc1 p 0.5 20 {mc ibias mc1}} {xmc2 p 0.5 20 {mc1 ibias vdd}}
