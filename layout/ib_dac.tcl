@@ -98,7 +98,19 @@ array set netof {F ib A s5 B s4 C s3 D s2 E s1 G s0 R vss X vss}
 
 set order {ib s5 s4 s3 s2 s1 s0 vss}
 
-set pitch   5.0
+# Unit w=4 l=8 with its gate contact on top, as the generator draws it:
+# diffusion x 0 to l + 0.58 and y 0.13 to w + 0.13, source and drain strips
+# centred 0.145 um inside its ends, gate strip y w + 0.29 to w + 0.52 from x
+# 0.31 to l + 0.27.
+set unitw   4.0
+set unitl   8.0
+set drainx  [expr {$unitl + 0.435}]
+set gatey1  [expr {$unitw + 0.29}]
+set gatey2  [expr {$unitw + 0.52}]
+set gatex2  [expr {$unitl + 0.27}]
+set height  [expr {$unitw + 0.89}]
+
+set pitch   [expr {$unitl + 1.0}]
 set columns 17
 set width   [expr {$columns * $pitch}]
 set track   0.62
@@ -108,10 +120,8 @@ foreach line $map {lappend cells ".${line}."}
 lappend cells [string repeat . $columns]
 set rows [llength $cells]
 
-# Unit w=2 l=4 with its gate contact on top: diffusion x 0 to 4.58 and
-# y 0.13 to 2.13, source and drain strips centred at x 0.145 and 4.435, gate
-# strip y 2.29 to 2.52. Each row's channel below it holds a tap strip and an
-# m2 track for every net of the row.
+# Each row's channel below it holds a tap strip and an m2 track for every
+# net of the row.
 set y 0.0
 for {set row 0} {$row < $rows} {incr row} {
     set nets {vss}
@@ -128,7 +138,7 @@ for {set row 0} {$row < $rows} {incr row} {
     }
     set y [expr {$y + 0.5 + $track * ([llength $rowtracks($row)] - 1) + 0.46}]
     set rowy($row) $y
-    set y [expr {$y + 2.89}]
+    set y [expr {$y + $height}]
 }
 set top $y
 
@@ -147,7 +157,7 @@ for {set row 0} {$row < $rows} {incr row} {
 
     for {set column 0} {$column < $columns} {incr column} {
         device u${row}_${column} nfet_01v8 [expr {$column * $pitch}] $ybase \
-            w 2 l 4 nf 1 guard 0 topc 1 botc 0
+            w $unitw l $unitl nf 1 guard 0 topc 1 botc 0
     }
 
     # Tracks
@@ -167,14 +177,14 @@ for {set row 0} {$row < $rows} {incr row} {
         set x0 [expr {$column * $pitch}]
         set drain vss
         if {[info exists netof($letter)]} {set drain $netof($letter)}
-        foreach {dx net} [list 0.145 vss 4.435 $drain] {
+        foreach {dx net} [list 0.145 vss $drainx $drain] {
             set xs [expr {$x0 + $dx}]
             rect m1 [expr {$xs - 0.16}] [expr {$ytrack($net) - 0.16}] [expr {$xs + 0.16}] [expr {$ybase + 0.3}]
             via1 $xs $ytrack($net)
         }
         if {$letter eq "." || $letter eq "X"} {
             # Dummy gate tied to its source
-            rect m1 [expr {$x0 + 0.03}] [expr {$ybase + 2.0}] [expr {$x0 + 0.45}] [expr {$ybase + 2.52}]
+            rect m1 [expr {$x0 + 0.03}] [expr {$ybase + $unitw}] [expr {$x0 + 0.45}] [expr {$ybase + $gatey2}]
         } else {
             if {$first < 0} {set first $column}
             set last $column
@@ -183,12 +193,13 @@ for {set row 0} {$row < $rows} {incr row} {
 
     # Gate bus and its m2 line to the ibg collector
     if {$first >= 0} {
-        rect m1 [expr {$first * $pitch + 0.31}] [expr {$ybase + 2.29}] \
-            [expr {$last * $pitch + 4.27}] [expr {$ybase + 2.52}]
+        set yg [expr {$ybase + ($gatey1 + $gatey2) / 2}]
+        rect m1 [expr {$first * $pitch + 0.31}] [expr {$ybase + $gatey1}] \
+            [expr {$last * $pitch + $gatex2}] [expr {$ybase + $gatey2}]
         set xv [expr {$first * $pitch + 0.8}]
-        via1 $xv [expr {$ybase + 2.405}]
-        rect m2 [expr {$collector(ibg) - 0.2}] [expr {$ybase + 2.275}] $xv [expr {$ybase + 2.535}]
-        via2 $collector(ibg) [expr {$ybase + 2.405}]
+        via1 $xv $yg
+        rect m2 [expr {$collector(ibg) - 0.2}] [expr {$yg - 0.13}] $xv [expr {$yg + 0.13}]
+        via2 $collector(ibg) $yg
     }
 }
 
@@ -275,7 +286,7 @@ set ybottom      [expr {$yline(ibg) - 1.4}]
 set yn           [expr {$ybottom + 0.77}]
 set yp           [expr {$yn + 0.4}]
 set xa           [expr {6 * $slice - 0.4}]
-set xg           [expr {$xa + 5.4}]
+set xg           [expr {$xa + 17.7}]
 set xb           [expr {$xg + 6.2}]
 set xp           [expr {$xb + 6.1}]
 set xq           [expr {$xp + 5.3}]
@@ -290,23 +301,24 @@ foreach {net ytop xend} [list ibref 1.0 [expr {$xb + 0.8}] ibg $top [expr {$xq +
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] $xend [expr {$y + 0.2}]
 }
 
-device xha nfet_01v8 $xa $yn w 12 l 4 nf 1 guard 0 topc 1 botc 0
+device xha nfet_01v8 $xa $yn w 12 l 8 nf 2 guard 0 topc 1 botc 0
 device xhg nfet_01v8 $xg $yn w 9.2 l 1 nf 4 guard 0 topc 1 botc 0
 device xhb nfet_01v8 $xb $yn w 10 l 1 nf 4 guard 0 topc 1 botc 0
 device xhp pfet_01v8 $xp $yp w 10 l 4 nf 1 guard 0 topc 1 botc 0
 device xhq pfet_01v8 $xq $yp w 10 l 4 nf 1 guard 0 topc 1 botc 0
 
 # NMOS sources down to the ring
-foreach x [list [expr {$xa + 0.145}] [expr {$xg + 0.145}] [expr {$xg + 2.725}] [expr {$xg + 5.305}] \
+foreach x [list [expr {$xa + 0.145}] [expr {$xa + 16.725}] \
+               [expr {$xg + 0.145}] [expr {$xg + 2.725}] [expr {$xg + 5.305}] \
                [expr {$xb + 0.145}] [expr {$xb + 2.725}] [expr {$xb + 5.305}]] {
     rect m1 [expr {$x - 0.115}] [expr {$ybottom + 0.2}] [expr {$x + 0.115}] [expr {$yn + 0.5}]
 }
 
-# XHA, diode on ibref
-rect m1 [expr {$xa + 0.31}] [expr {$yn + 12.29}] [expr {$xa + 4.55}] [expr {$yn + 12.52}]
-rect m1 [expr {$xa + 4.32}] [expr {$yn + 12.0}] [expr {$xa + 4.55}] [expr {$yn + 12.52}]
-via1v [expr {$xa + 4.435}] $yline(ibref)
-via2v [expr {$xa + 4.435}] $yline(ibref)
+# XHA, two fingers of 12 um with the drain between them, diode on ibref
+rect m1 [expr {$xa + 0.31}] [expr {$yn + 12.29}] [expr {$xa + 16.56}] [expr {$yn + 12.52}]
+rect m1 [expr {$xa + 8.32}] [expr {$yn + 12.0}] [expr {$xa + 8.55}] [expr {$yn + 12.52}]
+via1v [expr {$xa + 8.435}] $yline(ibref)
+via2v [expr {$xa + 8.435}] $yline(ibref)
 
 # XHG, diode on ibg, 8 % narrower than XHB
 rect m1 [expr {$xg + 0.31}] [expr {$yn + 9.49}] [expr {$xg + 5.14}] [expr {$yn + 9.72}]
