@@ -287,14 +287,14 @@ set yn           [expr {$ybottom + 0.77}]
 set yp           [expr {$yn + 0.4}]
 set xa           [expr {6 * $slice - 0.4}]
 set xg           [expr {$xa + 17.7}]
-set xb           [expr {$xg + 6.2}]
-set xp           [expr {$xb + 6.1}]
+set xb           [expr {$xg + 21.8}]
+set xp           [expr {$xb + 7.6}]
 set xq           [expr {$xp + 5.3}]
-set xt           [expr {$xq + 5.4}]
+set xt           [expr {$xq + 18.3}]
 set yhp          [expr {$yline(ibg) + 3.8}]
 
 # Collectors and lines
-foreach {net ytop xend} [list ibref 1.0 [expr {$xb + 0.8}] ibg $top [expr {$xq + 4.815}]] {
+foreach {net ytop xend} [list ibref 1.0 [expr {$xb + 0.8}] ibg $top [expr {$xq + 13.395}]] {
     set x $collector($net)
     set y $yline($net)
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $ytop
@@ -302,15 +302,18 @@ foreach {net ytop xend} [list ibref 1.0 [expr {$xb + 0.8}] ibg $top [expr {$xq +
 }
 
 device xha nfet_01v8 $xa $yn w 12 l 8 nf 2 guard 0 topc 1 botc 0
-device xhg nfet_01v8 $xg $yn w 9.2 l 1 nf 4 guard 0 topc 1 botc 0
+device xhg nfet_01v8 $xg $yn w 9.2 l 1 nf 16 guard 0 topc 1 botc 0
 device xhb nfet_01v8 $xb $yn w 10 l 1 nf 4 guard 0 topc 1 botc 0
 device xhp pfet_01v8 $xp $yp w 10 l 4 nf 1 guard 0 topc 1 botc 0
-device xhq pfet_01v8 $xq $yp w 10 l 4 nf 1 guard 0 topc 1 botc 0
+device xhq pfet_01v8 $xq $yp w 10 l 4 nf 4 guard 0 topc 1 botc 0
 
 # NMOS sources down to the ring
-foreach x [list [expr {$xa + 0.145}] [expr {$xa + 16.725}] \
-               [expr {$xg + 0.145}] [expr {$xg + 2.725}] [expr {$xg + 5.305}] \
-               [expr {$xb + 0.145}] [expr {$xb + 2.725}] [expr {$xb + 5.305}]] {
+set sources [list [expr {$xa + 0.145}] [expr {$xa + 16.725}] \
+                 [expr {$xb + 0.145}] [expr {$xb + 2.725}] [expr {$xb + 5.305}]]
+for {set finger 0} {$finger <= 16} {incr finger 2} {
+    lappend sources [expr {$xg + 0.145 + 1.29 * $finger}]
+}
+foreach x $sources {
     rect m1 [expr {$x - 0.115}] [expr {$ybottom + 0.2}] [expr {$x + 0.115}] [expr {$yn + 0.5}]
 }
 
@@ -320,10 +323,11 @@ rect m1 [expr {$xa + 8.32}] [expr {$yn + 12.0}] [expr {$xa + 8.55}] [expr {$yn +
 via1v [expr {$xa + 8.435}] $yline(ibref)
 via2v [expr {$xa + 8.435}] $yline(ibref)
 
-# XHG, diode on ibg, 8 % narrower than XHB
-rect m1 [expr {$xg + 0.31}] [expr {$yn + 9.49}] [expr {$xg + 5.14}] [expr {$yn + 9.72}]
-foreach dx {1.435 4.015} {
-    rect m1 [expr {$xg + $dx - 0.115}] [expr {$yn + 9.2}] [expr {$xg + $dx + 0.115}] [expr {$yn + 9.72}]
+# XHG, sixteen fingers, diode on ibg
+rect m1 [expr {$xg + 0.31}] [expr {$yn + 9.49}] [expr {$xg + 20.62}] [expr {$yn + 9.72}]
+for {set finger 1} {$finger < 16} {incr finger 2} {
+    set x [expr {$xg + 0.145 + 1.29 * $finger}]
+    rect m1 [expr {$x - 0.115}] [expr {$yn + 9.2}] [expr {$x + 0.115}] [expr {$yn + 9.72}]
 }
 via1v [expr {$xg + 1.435}] $yline(ibg)
 via2v [expr {$xg + 1.435}] $yline(ibg)
@@ -338,16 +342,21 @@ rect m2 [expr {$xb + 1.435}] [expr {$yhp - 0.16}] [expr {$xp + 4.615}] [expr {$y
 via1 [expr {$xp + 4.615}] $yhp
 
 # PMOS gates and XHP's drain on hp
-rect m1 [expr {$xp + 0.49}] [expr {$yp + 10.515}] [expr {$xq + 4.45}] [expr {$yp + 10.745}]
+rect m1 [expr {$xp + 0.49}] [expr {$yp + 10.515}] [expr {$xq + 17.32}] [expr {$yp + 10.745}]
 rect m1 [expr {$xp + 4.5}] [expr {$yp + 10.0}] [expr {$xp + 4.73}] [expr {$yp + 10.745}]
 
-# XHQ's drain on ibg
-riser [expr {$xq + 4.615}] [expr {$yline(ibg) + 1.8}] $yline(ibg)
+# XHQ, four copies of XHP, drains on ibg
+foreach dx {4.615 13.195} {
+    riser [expr {$xq + $dx}] [expr {$yline(ibg) + 1.8}] $yline(ibg)
+}
 
-# N-well, its tap and the sources on vdd
-rect nwell $xp $yp [expr {$xt + 0.8}] [expr {$yp + 11.0}]
+# N-well, a tap at each end and the sources on vdd. One tap no longer
+# reaches XHP within the 15 um of LU.3 across the wider XHQ.
+rect nwell [expr {$xp - 1.1}] $yp [expr {$xt + 0.8}] [expr {$yp + 11.0}]
+tap nsd [expr {$xp - 0.9}] [expr {$yp + 0.3}] [expr {$xp - 0.4}] [expr {$yp + 10.3}]
 tap nsd $xt [expr {$yp + 0.3}] [expr {$xt + 0.5}] [expr {$yp + 10.3}]
-foreach x [list [expr {$xp + 0.325}] [expr {$xq + 0.325}] [expr {$xt + 0.25}]] {
+foreach x [list [expr {$xp - 0.65}] [expr {$xp + 0.325}] [expr {$xq + 0.325}] \
+               [expr {$xq + 8.905}] [expr {$xq + 17.485}] [expr {$xt + 0.25}]] {
     via1v $x $yup(vdd)
     via2v $x $yup(vdd)
 }
