@@ -71,6 +71,34 @@ LINEXA design notes
    back, but they were not drawn. The row stays unmet in signoff/pending.
    A step of up to 1.67 LSB still keeps the search monotonic.
 
+1.10 Larger DAC units
+   Every unit of the array is now w=4 l=8, four times the area at the same
+   W/L, and XHA is drawn as two fingers of w=12 l=8. The model gives a unit
+   114 fF of gate capacitance at 3.3 nA against 29 fF for w=2 l=4, so the
+   gate line grew from about 3 pF to 12 pF. With the driver unchanged the
+   dac_settle row read 1.40 to 1.61 % (extracted DAC, tt, ss_cold and
+   ff_hot). XHQ is now four copies of XHP and XHG has sixteen fingers
+   instead of four, so XHG carries four times the current at the same
+   density and ibg keeps its level. At the settle bench's operating point
+   at tt (extracted DAC) XHG carries 376 nA with 9.7 uS. The drawn DAC grew
+   from 6,902 to 14,766 um2 (163 x 90 um).
+
+   The table below lists the worst of each row per corner in signoff sim
+   of signoff/ib_dac.toml (benches dac and settle) on the extracted DAC at
+   tt, ss_cold and ff_hot with 4 mismatch samples. The dac_settle row is
+   read without mismatch, and its samples reached 0.31 %. The draws follow
+   the order of the extracted devices, so they are not those of 1.9.
+
+   ====================  ============  ============  ============
+   Row                   tt            ss_cold       ff_hot
+   ====================  ============  ============  ============
+   dnl (LSB)             0.19          0.21          0.17
+   dac_settle (%)        0.28          0.26          0.28
+   ====================  ============  ============  ============
+
+   Both rows are met, and the dnl row left signoff/pending. The start-up
+   of 1.6 and the channel benches were not run again with the larger units.
+
 2. Input amplifier
 ------------------
 

@@ -30,7 +30,7 @@ extraction reports.
 | Block | Area | Picture |
 |---|---|---|
 | expo_gm, transconductor with its threshold replica | 4,860 um2 (153 x 32 um) | doc/layout_expo_gm.png |
-| ib_dac, 6-bit DAC of one unit in common centroid | 6,902 um2 (95 x 72 um) | doc/layout_ib_dac.png |
+| ib_dac, 6-bit DAC of one unit in common centroid | 14,766 um2 (163 x 90 um) | doc/layout_ib_dac.png |
 | gain_stage, pairs, sources, CMFB and servo | 35,852 um2 (160 x 224 um) | doc/layout_gain_stage.png |
 
 ## 1. Results
