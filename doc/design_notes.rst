@@ -96,8 +96,18 @@ LINEXA design notes
    dac_settle (%)        0.28          0.26          0.28
    ====================  ============  ============  ============
 
-   Both rows are met, and the dnl row left signoff/pending. The start-up
-   of 1.6 and the channel benches were not run again with the larger units.
+   Both rows are met, and the dnl row left signoff/pending.
+
+   The longer units carry less current at the same W/L, and the span bench
+   (extracted core, ten samples a corner) then read the untrimmed code-8
+   error from -2.90 to -0.71 dB at ff_hot, 0.3 dB inside the trim
+   window's lower limit. I0 falls as Ib rises, because M1's source sets
+   the sinks' gate, and XHG made 10 % narrower than four XHBs (Ib up
+   2.5 % in the dac bench) moved the error the wrong way, to -3.11 dB. XHG
+   is now 5 % narrower instead of 8 %, which raised the code-8 gain at tt
+   without mismatch from 54.68 to 54.85 dB with fingers of 9.44 um, a
+   span run on a copy of the extracted netlist. The startup bench read
+   67.7 us at tt and 75.2 us at ss_cold with the larger units, as before.
 
 2. Input amplifier
 ------------------

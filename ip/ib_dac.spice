@@ -183,7 +183,7 @@ XOF0 vdd b0       s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * copies ibref's gate voltage into about 125 nA, and the PMOS mirror returns
 * four times that to XHG on the gate line. The w=4 l=8 units load the line
 * four times as much as the earlier w=2 l=4 ones, and a single copy in XHG
-* left Ib 1.6 % off in the window. XHG is 10 % narrower than four XHBs, so
+* left Ib 1.6 % off in the window. XHG is 5 % narrower than four XHBs, so
 * ibg sits a few mV above ibref and the untrimmed gain at code 8 lies in
 * the middle of the trim window at every corner. A follower loop in its place
 * settled as well, but left operating points that gmin stepping could not
@@ -191,6 +191,6 @@ XOF0 vdd b0       s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XHB   hp    ibref vss   vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=2.9 as=2.9 pd=23.16 ps=23.16
 XHP   hp    hp    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long for matching
 XHQ   ibg   hp    vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ four copies of XHP
-XHG   ibg   ibg   vss   vss sky130_fd_pr__nfet_01v8 w=143.52 l=1 nf=16 ad=20.81 as=23.41 pd=148.16 ps=166.68  $ 10 % narrower than four XHBs
+XHG   ibg   ibg   vss   vss sky130_fd_pr__nfet_01v8 w=152 l=1 nf=16 ad=22.04 as=24.8 pd=156.64 ps=176.22  $ 5 % narrower than four XHBs
 
 .ends ib_dac

@@ -302,7 +302,7 @@ foreach {net ytop xend} [list ibref 1.0 [expr {$xb + 0.8}] ibg $top [expr {$xq +
 }
 
 device xha nfet_01v8 $xa $yn w 12 l 8 nf 2 guard 0 topc 1 botc 0
-device xhg nfet_01v8 $xg $yn w 8.97 l 1 nf 16 guard 0 topc 1 botc 0
+device xhg nfet_01v8 $xg $yn w 9.5 l 1 nf 16 guard 0 topc 1 botc 0
 device xhb nfet_01v8 $xb $yn w 10 l 1 nf 4 guard 0 topc 1 botc 0
 device xhp pfet_01v8 $xp $yp w 10 l 4 nf 1 guard 0 topc 1 botc 0
 device xhq pfet_01v8 $xq $yp w 10 l 4 nf 4 guard 0 topc 1 botc 0
@@ -324,10 +324,10 @@ via1v [expr {$xa + 8.435}] $yline(ibref)
 via2v [expr {$xa + 8.435}] $yline(ibref)
 
 # XHG, sixteen fingers, diode on ibg
-rect m1 [expr {$xg + 0.31}] [expr {$yn + 9.26}] [expr {$xg + 20.62}] [expr {$yn + 9.49}]
+rect m1 [expr {$xg + 0.31}] [expr {$yn + 9.79}] [expr {$xg + 20.62}] [expr {$yn + 10.02}]
 for {set finger 1} {$finger < 16} {incr finger 2} {
     set x [expr {$xg + 0.145 + 1.29 * $finger}]
-    rect m1 [expr {$x - 0.115}] [expr {$yn + 8.97}] [expr {$x + 0.115}] [expr {$yn + 9.49}]
+    rect m1 [expr {$x - 0.115}] [expr {$yn + 9.5}] [expr {$x + 0.115}] [expr {$yn + 10.02}]
 }
 via1v [expr {$xg + 1.435}] $yline(ibg)
 via2v [expr {$xg + 1.435}] $yline(ibg)
