@@ -311,12 +311,13 @@ the same form.
        31.6 minutes, at the budget.
      - CI wall and CPU time in the README
    * - SR-6
-     - At tt mismatch sample 6, gain code 9, the span bench finds no
-       operating point under any solver setting tried, and the transient
-       it falls back to ends in the gain stage's all-off state.
+     - At tt mismatch sample 6, gain code 9, the span bench found no
+       operating point under any solver setting tried, and its transient
+       fallback ended with the gain stage's outputs near vss.
      - serious
-     - Open. The start-up devices act through the auxiliary diodes and
-       pass nothing when acs, gp and gn all sit at vss. A device that feeds
-       the outputs while they sit near vss is needed (design notes 3.15).
-     - span bench with ten samples at tt; rows span, step_min, step_max,
-       ota_dc_span and trim_window stay in signoff/pending
+     - The fallback's end state was not a solution (a 2 ms transient from
+       it settles normally). The servo's pseudo-resistor gate lines
+       carried 3 pA, so at tt the first gmin stepping failed in nearly
+       every solve. Their sinks now carry about 6 pA (design notes 3.15).
+     - span bench with ten samples at three corners; rows span, step_min,
+       step_max, ota_dc_span and trim_window
