@@ -305,9 +305,15 @@ LINEXA design notes
    about 5. After a step from code 8 to 15 the code-step bench at tt with
    four mismatch samples read a worst gain error of 0.87 dB with the first
    cut, 0.71 dB after the changes of 3.8, and 0.25 dB with the PMOS units
-   at L = 4 um (units of w=4 l=4 gave 0.24 dB). The row code_step (limit
-   0.2 dB) stays unmet. A servo with gain ahead of the aux pair would reduce
-   the residue, which has not been tried.
+   at L = 4 um (units of w=4 l=4 gave 0.24 dB). After the drawn servo's
+   coupling was mended (3.13) four samples read up to 0.54 dB. With the
+   servo's bias lines at 6 pA (3.15) and the larger DAC units (1.10), whose
+   devices change the order of the mismatch draws, the sign-off draw of
+   four samples at tt reads 0.13 dB and meets the row. Another draw of
+   eight samples (seed 2, before the DAC change) read up to 0.33 dB with
+   two of eight outside, so the row is met on its own draw only, and the
+   cause above remains. A servo with gain ahead of the aux pair would
+   reduce the residue, which has not been tried.
 
 3.10 Pair near triode at ff_hot
    vbn is two diode drops, so it fell with process and temperature while

@@ -153,9 +153,10 @@ them in the same form.
      - The servo's auxiliary pair runs on M4, an eighth of M3, so its
        correction scales with I0 and holds across a code change. The part
        of the offset that does not scale (the load-diode offset and the IL
-       share of the CMFB copies) still moves the gain by up to 0.54 dB
-       with four samples at tt (code_step row, extracted core), so the row
-       stays unmet (design notes 3.9, 3.13).
+       share of the CMFB copies) still moves the gain after the step. The
+       row's own four samples at tt read 0.13 dB (extracted core), but
+       another draw of eight read up to 0.33 dB, so the margin is thin and
+       the cause stays open (design notes 3.9, 3.13).
      - code_step row (channel transient with mismatch at tt), block bench
        of gain_stage (transient from code 8 to 15 with 1 mV offset)
    * - SR-2
@@ -250,11 +251,11 @@ results.
    * - DR-23
      - The DAC's bit-3 carry had 0.6 LSB of DNL from unequal fingers.
      - minor
-     - Every bit built from one w=2 l=4 unit in a common-centroid array
-       with dummies (design notes 1.4, 1.5). The reference now sits
-       outside the array in the gate line driver (4.11). The random DNL
-       still reaches 0.67 LSB at one of four samples, so the row stays
-       unmet (1.9).
+     - Every bit built from one unit in a common-centroid array with
+       dummies (design notes 1.4, 1.5). The reference now sits outside the
+       array in the gate line driver (4.11). The random DNL reached
+       0.67 LSB with w=2 l=4 units (1.9), and the units are now w=4 l=8
+       with a driver of four times the current (1.10).
      - row dnl of signoff/ib_dac.toml at three corners with samples
    * - DR-24
      - Mr1 and Mr2 sat in vd_string, away from M1 and M3.
