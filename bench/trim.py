@@ -48,7 +48,7 @@ def search_deck(header_path, netlist):
         f'.model calibrator d_cosim simulation="{ngspice.ROOT / "build/cosim/linexa_cal.so"}"',
         "vsupply supply 0 {vdd}", "vcm cm 0 0.9", "vsp sp cm 0", "vsn sn cm 0",
         ".control", "set noaskquit",
-        f"tran 20n {RELEASE_US + STOP_US}u 0 50n",
+        f"tran 20n {RELEASE_US + STOP_US}u 0 250n",
         "let i0 = -i(v.xdut.vprobe_i0)",
         f"meas tran i0_done avg i0 from={RELEASE_US + STOP_US - 10}u to={RELEASE_US + STOP_US - 1}u",
         f"meas tran supply_level find v(supply) at={RELEASE_US - 1}u",

@@ -600,27 +600,29 @@ trim the comparator and the logic, and startup every self-biased block. The
 corners are ss at 0 C and 1.7 V with resistors and capacitors high
 (ss_cold), ff at 70 C and 1.7 V with both low (ff_hot_low), and tt with
 resistors high and capacitors low, and with resistors low and capacitors
-high. The table below lists what each run printed against its row.
+high. The runs were repeated after the servo's bias lines (3.15) and the
+DAC's units (1.10) changed, and the table below lists what each run of
+that repeat printed against its row.
 
 =========================  ==========  ===========  ============  ============
 Figure (row)               ss_cold     ff_hot_low   tt, R high    tt, R low
                                                     C low         C high
 =========================  ==========  ===========  ============  ============
-expo_fit (%)               4.72        4.13         4.11          4.11
-span (dB)                  29.02       28.80        28.97         28.96
-step_min / step_max (dB)   1.78/2.05   1.76/2.08    1.77/2.07     1.83/2.04
-trim_window (dB)           -0.99       -1.13        -0.85         -0.97
+expo_fit (%)               4.67        4.12         4.00          4.00
+span (dB)                  29.01       28.89        29.08         28.99
+step_min / step_max (dB)   1.81/2.03   1.84/2.04    1.83/2.02     1.83/2.01
+trim_window (dB)           -0.58       -1.78        -1.07         -1.15
 dc_path (ohm)              2.24e12     0.97e12      4.75e12       4.75e12
-band_edge (Hz)             0.21        0.66         0.13          0.10
-pm_ccia / pm_cmfb (deg)    75.0/64.5   89.5/61.2    84.4/59.5     86.2/64.8
-pm_servo (deg)             94.1        80.3         79.3          81.7
-gain_trim (dB)             55.91       55.80        56.04         55.92
+band_edge (Hz)             0.21        0.66         0.14          0.11
+pm_ccia / pm_cmfb (deg)    75.0/64.5   89.5/60.9    84.4/59.5     86.2/64.8
+pm_servo (deg)             93.7        80.8         79.5          81.9
+gain_trim (dB)             55.85       55.78        55.82         55.86
 cal_cycles                 59          59           59            59
-startup (us)               75.1        62.6         67.2          67.8
+startup (us)               75.2        65.1         67.5          67.9
 =========================  ==========  ===========  ============  ============
 
 Every figure met its row at every crossing, and no run fell back to a
 transient operating point, so no block needed mending and no crossing was
-added as a row. The gain stage's own bench (signoff/gain_stage.toml) read
-16.07 dB at ff and 1.7 V against 15.85 to 16.19 dB.
+added as a row. The gain stage's own bench (signoff/gain_stage.toml,
+extracted stage) read 16.07 dB at ff and 1.7 V against 15.85 to 16.19 dB.
 
