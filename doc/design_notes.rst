@@ -580,6 +580,15 @@ LINEXA design notes
    of 250 us, since the output rests at its operating point before it,
    and the output is averaged over the 100 us after it starts.
 
+   With the larger DAC units (1.10) the run took 32.4 minutes. The startup
+   bench had no step cap, so ngspice held it to its 20 ns output step over
+   400 us, and its three runs of about 300 s each started last and ran
+   alone for the final 4 minutes. A cap of 200 ns read 67.78, 75.39 and
+   62.26 us against 67.68, 75.21 and 62.32 us at tt, ss_cold and ff_hot in
+   50 s for all three. The trim search's cap went from 50 to 250 ns, which
+   left the code and I0 after done unchanged at tt samples 1 and 2 (codes
+   15 and 34) and took 17 % less time.
+
 6. Measurements
 ---------------
 
