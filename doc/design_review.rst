@@ -308,8 +308,9 @@ the same form.
      - itl1 back to its default, the trim search released at 40 us with
        the clock at rest during reset, the supply square started at 20 us,
        and 10 us steps for the 100 Hz tones, each checked against the
-       earlier figure (design notes 5.8, 5.9). CI now takes 29.3 to
-       31.6 minutes, at the budget.
+       earlier figure (design notes 5.8, 5.9). With the larger DAC units
+       CI took 32.4 minutes, and step caps on the startup and trim
+       transients brought it to 25.1 minutes.
      - CI wall and CPU time in the README
    * - SR-6
      - At tt mismatch sample 6, gain code 9, the span bench found no

@@ -30,7 +30,7 @@ extraction reports.
 | Block | Area | Picture |
 |---|---|---|
 | expo_gm, transconductor with its threshold replica | 4,860 um2 (153 x 32 um) | doc/layout_expo_gm.png |
-| ib_dac, 6-bit DAC of one unit in common centroid | 14,766 um2 (163 x 90 um) | doc/layout_ib_dac.png |
+| ib_dac, 6-bit DAC of one w=4 l=8 unit in common centroid | 14,766 um2 (163 x 90 um) | doc/layout_ib_dac.png |
 | gain_stage, pairs, sources, CMFB and servo | 35,852 um2 (160 x 224 um) | doc/layout_gain_stage.png |
 
 ## 1. Results
@@ -50,51 +50,55 @@ and the project's own rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
-| gain_trim, held code, 10 samples | 55.5 to 56.5 dB | 55.77 to 56.21 dB | 55.71 to 56.23 dB | 55.72 to 56.17 dB | yes |
+| gain_trim, held code, 10 samples | 55.5 to 56.5 dB | 55.83 to 56.24 dB | 55.80 to 56.26 dB | 55.84 to 56.28 dB | yes |
 | cal_cycles, 10 samples | at most 64 | 59 | 59 | 59 | yes |
-| span, code 0 to 15, 10 samples | 25.5 to 34.5 dB | 28.76 to 29.03 dB (9 samples) | 28.67 to 29.05 dB | 28.58 to 28.91 dB | no value at tt sample 6 |
-| step_min, 10 samples | at least 1 dB | 1.72 dB | 1.73 dB | 1.72 dB | no value at tt sample 6 |
-| step_max, 10 samples | at most 3 dB | 2.11 dB | 2.11 dB | 2.10 dB | no value at tt sample 6 |
-| expo_fit, 30 nA to 3 uA | at most 10 % | 4.14 % | 4.64 % | 4.00 % | yes |
+| span, code 0 to 15, 10 samples | 25.5 to 34.5 dB | 28.96 to 29.26 dB | 28.86 to 29.20 dB | 28.81 to 29.07 dB | yes |
+| step_min, 10 samples | at least 1 dB | 1.79 dB | 1.73 dB | 1.74 dB | yes |
+| step_max, 10 samples | at most 3 dB | 2.09 dB | 2.10 dB | 2.08 dB | yes |
+| expo_fit, 30 nA to 3 uA | at most 10 % | 4.00 % | 4.67 % | 3.90 % | yes |
 | noise_tt, noise_ss70, 1 Hz to 1 kHz, code 15 | at most 6 uVrms (stretch 4) | 2.99 uVrms | 3.18 uVrms at 70 C | | yes, stretch met |
-| psrr at 1 kHz, 10 samples | at least 50 dB | 89.2 dB | 65.6 dB | 94.5 dB | yes |
-| power at code 15 | at most 30 uW | 14.34 uW | | | yes |
-| supply_square_stretch, 4 samples | at most 20 uV | 0.004 uV | | | yes (stretch) |
-| main_tt, main_corners, channel after self-trim | 55.5 to 56.5 dB | 55.87 dB | 55.98 dB | 55.92 dB | yes |
+| psrr at 1 kHz, 10 samples | at least 50 dB | 89.4 dB | 66.9 dB | 95.2 dB | yes |
+| power at code 15 | at most 30 uW | 14.65 uW | | | yes |
+| supply_square_stretch, 4 samples | at most 20 uV | 0.008 uV | | | yes (stretch) |
+| main_tt, main_corners, channel after self-trim | 55.5 to 56.5 dB | 55.89 dB | 55.84 dB | 55.80 dB | yes |
 | pm_ccia | at least 60 deg | 85.3 deg | 75.0 deg | 89.6 deg | yes |
-| pm_cmfb | at least 45 deg | 62.6 deg | 64.8 deg | 60.7 deg | yes |
-| pm_servo | at least 45 deg | 80.4 deg | 92.9 deg | 80.5 deg | yes |
-| startup | at most 100 us | 67.8 us | 75.2 us | 62.8 us | yes |
+| pm_cmfb | at least 45 deg | 62.3 deg | 64.5 deg | 61.0 deg | yes |
+| pm_servo | at least 45 deg | 80.7 deg | 93.7 deg | 80.7 deg | yes |
+| startup | at most 100 us | 67.8 us | 75.4 us | 62.3 us | yes |
 | model_gain, logic, reset and flow rows | see the specification | not built | | | |
-| ota_dc rows (own), every bench | at most 10 mV | 0.002 mV worst | 0.0003 mV worst | 0.0002 mV worst | yes, span bench at tt sample 6 no value |
+| ota_dc rows (own), every bench | at most 10 mV | 0.019 mV worst | 0.069 mV worst | 0.0002 mV worst | yes |
 | dc_path (own) | at most 1e13 ohm | 4.75e12 ohm | 2.24e12 ohm | 0.96e12 ohm | yes |
-| band_edge (own) | at most 1 Hz | 0.11 Hz | 0.21 Hz | 0.66 Hz | yes |
-| trim_window (own), 10 samples | -3.2 to 1.4 dB | -1.62 to 0.38 dB (9 samples) | -0.95 to 1.18 dB | -2.26 to -0.47 dB | no value at tt sample 6 |
-| code_step (own), 4 samples | -0.2 to 0.2 dB | -0.04 to 0.54 dB | | | no |
+| band_edge (own) | at most 1 Hz | 0.12 Hz | 0.21 Hz | 0.66 Hz | yes |
+| trim_window (own), 10 samples | -3.2 to 1.4 dB | -2.18 to 0.15 dB | -1.75 to 0.87 dB | -2.64 to -0.55 dB | yes |
+| code_step (own), 4 samples | -0.2 to 0.2 dB | -0.04 to 0.13 dB | | | yes, on its own draw (see below) |
 | port_order, cal_err_clear (own), 10 samples | 0 | 0 | 0 | 0 | yes |
 | expo_gm: expo_fit on the block alone | at most 10 % | 4.18 % | 4.66 % | 4.44 % | yes |
 | gain_stage: stage_gain at I0 = 12.6 IL | 15.85 to 16.19 dB | 16.12 dB | 16.14 dB | 16.07 dB | yes |
-| ib_dac: dnl, 4 samples | at most 0.5 LSB | 0.08 to 0.61 LSB | 0.09 to 0.67 LSB | 0.07 to 0.54 LSB | no |
-| ib_dac: dac_settle | at most 0.5 % | 0.16 % | 0.15 % | 0.19 % | yes |
+| ib_dac: dnl, 4 samples | at most 0.5 LSB | 0.10 to 0.19 LSB | 0.10 to 0.21 LSB | 0.08 to 0.17 LSB | yes |
+| ib_dac: dac_settle | at most 0.5 % | 0.29 % | 0.27 % | 0.29 % | yes |
 
 The three drawn blocks pass DRC, LVS and extraction in their own
 configurations. The layout fault tests/faults/expo_well_contact.patch is
 caught by LVS, and the circuit fault tests/faults/ota_comp_cap.patch by
-pm_cmfb. Every unmet row and every part not yet built is listed with its
-reason in signoff/pending, which CI prints, so linexa and ib_dac end with
-SIGNOFF OPEN and expo_gm and gain_stage with SIGNOFF PASS. Nothing of the
-channel is signed off yet. The open design items are the gain stage's
-all-off state, which leaves one span run without an operating point
-(doc/design_notes.rst, 3.15), the gain error after a code change (3.9,
-3.13) and the DAC's random DNL (1.9).
+pm_cmfb. Every row of the specification that the channel's transistors
+set is met, so expo_gm, gain_stage and ib_dac end with SIGNOFF PASS. The
+model, the logic bench, the reset test, the synthesis and the flow are
+not built yet, and their rows and parts are listed in signoff/pending,
+which CI prints, so linexa ends with SIGNOFF OPEN and nothing of the
+channel as a whole is signed off yet.
 
-The last run of `.ci/run`, on commit f595797, gave the same figures and
-took 1760 s (29.3 minutes) of wall time for `make test` on 8 cores, with
-202.8 minutes of user and 2.0 minutes of system CPU time. The run before
-it, on the same circuits and benches, took 1897 s, so the time sits at
-the 30-minute budget and can pass or miss it. Of the channel's bench runs,
-the trim bench's 30 searches take 46 % of the time and the span bench's 30
-runs 25 % (doc/design_notes.rst, 5.9).
+The code_step row meets its limit on its own four samples, but a run of
+eight other samples at tt (signoff sim with seed 2, before the DAC's
+units were enlarged) read up to 0.33 dB with two of eight outside, so its
+margin is thin (doc/design_notes.rst, 3.9).
+
+The last run of `.ci/run`, on commit b63c71b, took 1508 s (25.1 minutes)
+of wall time for `make test` on 8 cores, with 181.6 minutes of user and
+2.2 minutes of system CPU time. The run before it, with the same circuits
+but without step caps on the startup and trim transients, took 1942 s
+(doc/design_notes.rst, 5.9). Of the channel's bench runs, the trim
+bench's 30 searches take 47 % of the time and the span bench's 30 runs
+26 %.
 
 ## 2. Operation
 
