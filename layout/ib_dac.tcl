@@ -301,8 +301,10 @@ foreach {net ytop xend} [list ibref 1.0 [expr {$xb + 0.8}] ibg $top [expr {$xq +
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] $xend [expr {$y + 0.2}]
 }
 
-device xha nfet_01v8 $xa $yn w 12 l 8 nf 2 guard 0 topc 1 botc 0
-device xhg nfet_01v8 $xg $yn w 9.5 l 1 nf 16 guard 0 topc 1 botc 0
+set xhaw 12.0
+set xhgw 9.5
+device xha nfet_01v8 $xa $yn w $xhaw l 8 nf 2 guard 0 topc 1 botc 0
+device xhg nfet_01v8 $xg $yn w $xhgw l 1 nf 16 guard 0 topc 1 botc 0
 device xhb nfet_01v8 $xb $yn w 10 l 1 nf 4 guard 0 topc 1 botc 0
 device xhp pfet_01v8 $xp $yp w 10 l 4 nf 1 guard 0 topc 1 botc 0
 device xhq pfet_01v8 $xq $yp w 10 l 4 nf 4 guard 0 topc 1 botc 0
@@ -318,16 +320,16 @@ foreach x $sources {
 }
 
 # XHA, two fingers of 12 um with the drain between them, diode on ibref
-rect m1 [expr {$xa + 0.31}] [expr {$yn + 12.29}] [expr {$xa + 16.56}] [expr {$yn + 12.52}]
-rect m1 [expr {$xa + 8.32}] [expr {$yn + 12.0}] [expr {$xa + 8.55}] [expr {$yn + 12.52}]
+rect m1 [expr {$xa + 0.31}] [expr {$yn + $xhaw + 0.29}] [expr {$xa + 16.56}] [expr {$yn + $xhaw + 0.52}]
+rect m1 [expr {$xa + 8.32}] [expr {$yn + $xhaw}] [expr {$xa + 8.55}] [expr {$yn + $xhaw + 0.52}]
 via1v [expr {$xa + 8.435}] $yline(ibref)
 via2v [expr {$xa + 8.435}] $yline(ibref)
 
 # XHG, sixteen fingers, diode on ibg
-rect m1 [expr {$xg + 0.31}] [expr {$yn + 9.79}] [expr {$xg + 20.62}] [expr {$yn + 10.02}]
+rect m1 [expr {$xg + 0.31}] [expr {$yn + $xhgw + 0.29}] [expr {$xg + 20.62}] [expr {$yn + $xhgw + 0.52}]
 for {set finger 1} {$finger < 16} {incr finger 2} {
     set x [expr {$xg + 0.145 + 1.29 * $finger}]
-    rect m1 [expr {$x - 0.115}] [expr {$yn + 9.5}] [expr {$x + 0.115}] [expr {$yn + 10.02}]
+    rect m1 [expr {$x - 0.115}] [expr {$yn + $xhgw}] [expr {$x + 0.115}] [expr {$yn + $xhgw + 0.52}]
 }
 via1v [expr {$xg + 1.435}] $yline(ibg)
 via2v [expr {$xg + 1.435}] $yline(ibg)
