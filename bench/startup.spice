@@ -24,6 +24,7 @@ set noaskquit
 * Steps after the ramp can be a few ps, so the time column needs more than
 * ten digits to keep rising.
 set numdgt=15
+* Without a step cap ngspice holds every step to the 20 ns output step.
 tran 20n 400u 0 200n uic
 let ccia_cm = (v(xdut.ap) + v(xdut.an))/2
 let ota_in  = (v(xdut.xccia.gp) + v(xdut.xccia.gn))/2
