@@ -310,7 +310,7 @@ the same form.
        and 10 us steps for the 100 Hz tones, each checked against the
        earlier figure (design notes 5.8, 5.9). With the larger DAC units
        CI took 32.4 minutes, and step caps on the startup and trim
-       transients brought it to 25.1 minutes.
+       transients brought it to 25.1 to 25.9 minutes.
      - CI wall and CPU time in the README
    * - SR-6
      - At tt mismatch sample 6, gain code 9, the span bench found no
