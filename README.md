@@ -94,8 +94,8 @@ margin is thin (doc/design_notes.rst, 3.9).
 
 The last run of `.ci/run`, on commit ff0d3ef, took 1551 s (25.9 minutes)
 of wall time for `make test` on 8 cores, with 185.4 minutes of user and
-2.1 minutes of system CPU time. A run on b63c71b, whose netlists differ
-only in comments, gave the same figures in 1508 s. The run before that,
+2.1 minutes of system CPU time. A run on b63c71b, with the same devices
+and drawn geometry, gave the same figures in 1508 s. The run before that,
 without step caps on the startup and trim transients, took 1942 s
 (doc/design_notes.rst, 5.9). Of the channel's bench runs, the trim
 bench's 30 searches take 47 % of the time and the span bench's 30 runs
