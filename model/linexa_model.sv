@@ -9,6 +9,7 @@
 module linexa_model #(
     // transconductor and string
     parameter real N             = 1.35,       // slope factor in exp(VP / (N^2 UT))
+    parameter real N_BEND        = 0.0,        // 1/V, rise of n^2 with VP
     parameter real N_DAC         = 1.43,       // exponent of the Ib law, I0 ~ Ib^(-1/N_DAC)
     parameter real I_SCALE       = 6.06,       // W3/Wr2 (W1/Wr1)^(1/n) and what the fit adds
     parameter real VP_SCALE      = 1.0,        // tap voltage against the design law
@@ -17,11 +18,13 @@ module linexa_model #(
 
     // gain stage
     parameter real K_STAGE       = 1.014,      // gain against I0 / (2 IL)
+    parameter real STAGE_POWER   = 1.0,        // exponent of I0 / (2 IL) in the gain
     parameter real I_SPEC_PAIR   = 20.0e-6,    // A, specific current of one pair side
     parameter real C_LOAD        = 2.0e-12,    // F a side
     parameter real C_STAGE       = 0.3e-12,    // F a side, stage's own
-    parameter real G_OUT_SCALE   = 1.0,        // output conductance against IL / (n UT)
     parameter real POLE_I0       = 0.0,        // share of I0 / (2 IL) in the output conductance
+    parameter real SERVO_SHARE   = 0.875,      // servo loop gain against I0 / (2 IL)
+    parameter real F_SERVO       = 1.0e-3,     // Hz, servo filter pole
 
     // input amplifier
     parameter real C_IN          = 30.0e-12,   // F
@@ -91,16 +94,19 @@ module linexa_model #(
         dac_current = 10.0 * bench_ib * (32.0 + code) / 64.0;
     endfunction
 
+    // n^2 may grow with VP, which takes the bend of the measured law. A pure
+    // exponential missed it by about 0.3 dB at the ends of the code range.
     function automatic real tail_current(input integer code, input integer dac_code,
                                          input real bench_il, input real bench_ib, input real ptat);
-        real ut, ib_dac;
+        real ut, ib_dac, vp;
         ut     = thermal_voltage(ptat);
+        vp     = tap_voltage(code, ptat);
         ib_dac = dac_current(dac_code, bench_ib);
         if (bench_il <= 0.0 || ib_dac <= 0.0 || ptat <= 0.0)
             tail_current = 0.0;
         else
             tail_current = I_SCALE * bench_il * (bench_il / ib_dac) ** (1.0 / N_DAC)
-                           * $exp(tap_voltage(code, ptat) / (N * N * ut))
+                           * $exp(vp / (N * N * ut * (1.0 + N_BEND * vp)))
                            * 10.0 ** (I0_OFFSET_DB / 20.0);
     endfunction
 
@@ -108,19 +114,27 @@ module linexa_model #(
     // Gain stage
     // ------------------------------------------------------------------------
     // EKV's gm/ID falls as 2 / (1 + sqrt(1 + 4 IC)) once the pair leaves weak
-    // inversion. The diodes run at a fixed IL, so K_STAGE holds their share.
+    // inversion. The diodes run at a fixed IL, so K_STAGE holds their share
+    // and the bias block's copy of 2IL. STAGE_POWER takes the slow drift of
+    // the ratio below that, about 0.1 dB an octave of tail current.
     function automatic real inversion_factor(input real current);
         inversion_factor = 2.0 / (1.0 + $sqrt(1.0 + 4.0 * current / I_SPEC_PAIR));
     endfunction
 
     function automatic real stage_gain(input real tail, input real bench_il);
-        stage_gain = (bench_il > 0.0)
-                   ? K_STAGE * tail / (2.0 * bench_il) * inversion_factor(tail / 2.0) : 0.0;
+        stage_gain = (bench_il > 0.0 && tail > 0.0)
+                   ? K_STAGE * (tail / (2.0 * bench_il)) ** STAGE_POWER * inversion_factor(tail / 2.0) : 0.0;
+    endfunction
+
+    // The DC servo's loop gain follows the aux pair's share of I0, so its
+    // corner rises with the code and the DC gain falls to 1 / (1 + T0).
+    function automatic real servo_loop(input real tail, input real bench_il);
+        servo_loop = (bench_il > 0.0) ? SERVO_SHARE * tail / (2.0 * bench_il) : 0.0;
     endfunction
 
     function automatic real stage_pole(input real tail, input real bench_il, input real ptat);
         real conductance;
-        conductance = G_OUT_SCALE * bench_il / (N * thermal_voltage(ptat))
+        conductance = bench_il / (N * thermal_voltage(ptat))
                     * (1.0 + POLE_I0 * tail / (2.0 * bench_il));
         stage_pole = conductance / (2.0 * PI * (C_LOAD + C_STAGE));
     endfunction
@@ -140,11 +154,13 @@ module linexa_model #(
     // ------------------------------------------------------------------------
     function automatic real band_magnitude(input real f, input real tail, input real bench_il,
                                            input real ptat);
-        real high, low_ota, low_stage;
+        real high, servo, low_ota, low_stage;
         high      = (f / F_HIGHPASS) / $sqrt(1.0 + (f / F_HIGHPASS) ** 2);
+        servo     = $sqrt((1.0 + (f / F_SERVO) ** 2)
+                          / ((1.0 + servo_loop(tail, bench_il)) ** 2 + (f / F_SERVO) ** 2));
         low_ota   = 1.0 / $sqrt(1.0 + (f / F_OTA) ** 2);
         low_stage = 1.0 / $sqrt(1.0 + (f / stage_pole(tail, bench_il, ptat)) ** 2);
-        band_magnitude = high * low_ota * low_stage;
+        band_magnitude = high * servo * low_ota * low_stage;
     endfunction
 
     function automatic real gain_at(input integer code, input integer dac_code, input real f,
@@ -203,7 +219,7 @@ module linexa_model #(
     // ------------------------------------------------------------------------
     // One discrete first-order section a pole at STEP_S. The supply enters
     // referred to the input by the rejection at 1 kHz.
-    real highpass_state, supply_state, ota_state, stage_state;
+    real highpass_state, supply_state, ota_state, stage_state, servo_state;
     real gain_now, supply_share, vid, vod, pole_stage;
 
     function automatic real section(input real f);
@@ -215,6 +231,7 @@ module linexa_model #(
         supply_state   = 0.0;
         ota_state      = 0.0;
         stage_state    = 0.0;
+        servo_state    = 0.0;
         outp           = V_CM;
         outn           = V_CM;
 
@@ -235,7 +252,9 @@ module linexa_model #(
             ota_state      = ota_state + section(F_OTA) * (vid + supply_share * (vdd - supply_state) - ota_state);
             stage_state    = stage_state + section(pole_stage) * (gain_now * ota_state - stage_state);
 
-            vod  = stage_state;
+            vod            = stage_state - servo_loop(i0, il) * servo_state;
+            servo_state    = servo_state + section(F_SERVO) * (vod - servo_state);
+
             outp = V_CM + vod / 2.0;
             outn = V_CM - vod / 2.0;
             if (outp > vdd) outp = vdd;

@@ -146,7 +146,43 @@ def dac():
     (CASES / "dac_garbled.txt").write_text(text.replace("ib_c41 = ", "ib_c41 = 1.3e-0x7"))
 
 
+def model_fits():
+    # I0 against VP: a pure exponential of 21 per volt from 40 nA at 0 V, and one bent by 0.4 per volt.
+    # A one-pole band with edges at 0.2 Hz and 9 kHz, a noise floor of 50 nV/rtHz with a 100 Hz
+    # corner, a stage law with K 1.02, power 0.98 and I_spec 30 uA, and short and garbled copies.
+    volts = [k * 0.0075 - 0.005 for k in range(30)]
+    write("model_expo_exact.txt", [(v, 40e-9 * math.exp(21 * v)) for v in volts])
+    write("model_expo_bent.txt", [(v, 40e-9 * math.exp(21 * v / (1 + 0.4 * v))) for v in volts])
+    write("model_expo_short.txt", [(v, 40e-9 * math.exp(21 * v)) for v in volts[:4]])
+    rows = [" ".join(f"{value:.12e}" for value in (v, 40e-9 * math.exp(21 * v))) for v in volts]
+    rows[12] = rows[12].split()[0] + " 4.1e-0x8"
+    (CASES / "model_expo_garbled.txt").write_text("\n".join(rows) + "\n")
+
+    frequencies = [10 ** (k / 10) for k in range(-20, 71)]
+    def band(f):
+        s = 1j * f
+        return 40 + 20 * math.log10(abs((s / 0.2) / (1 + s / 0.2) / (1 + s / 9e3)))
+    write("model_band.txt", [(f, band(f)) for f in frequencies])
+    write("model_band_short.txt", [(f, band(f)) for f in frequencies if f > 1])
+
+    write("model_noise.txt", [(f, 50e-9 * math.sqrt(1 + 100 / f)) for f in frequencies if 1 <= f <= 1000])
+
+    # A servo of loop gain 0.875 I0/(2 IL) and a 2 mHz filter pole, at three tail ratios, with the
+    # stage pole at 40 kHz on top: rows of ratio, frequency and gain in dB.
+    rows = []
+    for ratio in (0.75, 6.3, 37.5):
+        for f in [10 ** (k / 5) for k in range(-30, 36)]:
+            loop = 0.875 * ratio / (1 + 1j * f / 2e-3)
+            rows.append((ratio, f, 20 * math.log10(abs(ratio / (1 + loop) / (1 + 1j * f / 40e3)))))
+    write("model_servo.txt", rows)
+
+    tails = [ratio * 20e-9 for ratio in (1.5, 3, 6, 12.6, 25, 50, 75)]
+    law = lambda tail: 1.02 * (tail / 40e-9) ** 0.98 * 2 / (1 + math.sqrt(1 + 4 * tail / 2 / 30e-6))
+    write("model_stage.txt", [(tail, law(tail)) for tail in tails])
+
+
 if __name__ == "__main__":
+    model_fits()
     noise_parts()
     bands()
     logs()
