@@ -152,10 +152,16 @@ def stage_deck(header_path, netlist, level, vptat):
               "xdut vdd 0 inp inn outp outn tail atail dtail igs settle gain_stage"]
     lines += diode_loads(["iota", "icmp"])
     taps = [(BELOW + code) / UNITS * vptat for code in STAGE_CODES]
-    lines += [".control", "set noaskquit", "set numdgt=12"]
+    step = taps[1] - taps[0]
+    lines += [".control", "set noaskquit", "set numdgt=12",
+              f"dc vtap {taps[0]:.9g} {taps[-1] + step / 2:.9g} {step:.9g}",
+              "let i0 = -i(vprobe)", "let dtail = -i(vdtail)"]
+    for index in range(len(taps)):
+        lines += [f"let i0_{index} = i0[{index}]", f"let dtail_{index} = dtail[{index}]",
+                  f'echo "stage_i0_{index} = $&i0_{index}"', f'echo "dtail_{index} = $&dtail_{index}"']
+    lines += ["destroy all"]
     for index, tap in enumerate(taps):
-        lines += [f"alter vtap dc = {tap:.6g}", "op", "let i0 = -i(vprobe)", "let dtail = -i(vdtail)",
-                  f'echo "stage_i0_{index} = $&i0"', f'echo "dtail_{index} = $&dtail"', "destroy all",
+        lines += [f"alter vtap dc = {tap:.9g}",
                   "ac dec 5 1e-6 10meg",
                   "let gain = db(v(outp) - v(outn)) - db(v(inp) - v(inn))",
                   f"wrdata model_stage_{index}.txt gain", "destroy all"]
@@ -163,7 +169,7 @@ def stage_deck(header_path, netlist, level, vptat):
 
 
 def channel_deck(header_path, netlist):
-    """The channel as bench/span.spice: .ac at 100 Hz at every code, then supply and signal runs at code 8."""
+    """The channel as bench/span.spice: .ac at 100 Hz at every code, and a supply run at code 8."""
     lines = head("LINEXA model: channel gain at every code and supply rejection", header_path, netlist)
     lines += [(BENCH / "fixture.spice").read_text(), (BENCH / "levels.spice").read_text()]
     lines += ["vsupply supply 0 dc {vdd} ac {ac_supply}", "vcm cm 0 0.9",
@@ -172,13 +178,17 @@ def channel_deck(header_path, netlist):
     for code in CODES:
         lines += [f"alterparam gain_code = {code}", "reset"]
         if code == 8:
-            lines += ["op", *ngspice.OTA_DC_LINES]
-        lines += [f"ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}", "let gain = db(v(outp) - v(outn)) - db(v(sp) - v(sn))",
-                  f'echo "channel_c{code:02d} = $&gain"', "destroy all"]
-    for kind, supply, signal in (("signal", 0, 1), ("supply", 1, 0)):
-        lines += ["alterparam gain_code = 8", f"alterparam ac_supply = {supply}", f"alterparam ac_signal = {signal}",
-                  "reset", f"ac dec 1 {PSRR_HZ / 10:g} {PSRR_HZ * 10:g}",
-                  f"let {kind} = db(v(outp) - v(outn))", f"wrdata model_psrr_{kind}.txt {kind}", "destroy all"]
+            # Code 8's sweep also gives the signal run of the supply rejection.
+            lines += [f"ac dec 1 {PSRR_HZ / 10:g} {PSRR_HZ * 10:g}", "let signal = db(v(outp) - v(outn))",
+                      "wrdata model_psrr_signal.txt signal"]
+        else:
+            lines += [f"ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}"]
+        lines += ["let gain = db(v(outp) - v(outn)) - db(v(sp) - v(sn))",
+                  "let gain_100 = gain[0]" if code == 8 else "let gain_100 = gain",
+                  f'echo "channel_c{code:02d} = $&gain_100"', "destroy all"]
+    lines += ["alterparam gain_code = 8", "alterparam ac_supply = 1", "alterparam ac_signal = 0", "reset",
+              f"ac dec 1 {PSRR_HZ / 10:g} {PSRR_HZ * 10:g}", "let supply = db(v(outp) - v(outn))",
+              "wrdata model_psrr_supply.txt supply", "destroy all"]
     return "\n".join(lines + [".endc", ".end"])
 
 
@@ -391,7 +401,7 @@ def main():
         logs["expo"] = ngspice.run(folder, "model_expo", expo_deck(header_path, netlist, tap8, level))
         logs["stage"] = ngspice.run(folder, "model_stage", stage_deck(header_path, netlist, level, vptat))
         logs["channel"] = ngspice.run(folder, "model_channel", channel_deck(header_path, netlist))
-        channel = needed(logs["channel"], [f"channel_c{code:02d}" for code in CODES] + ["ota_dc_mv"], "channel")
+        channel = needed(logs["channel"], [f"channel_c{code:02d}" for code in CODES], "channel")
         parameters, figures, vptat = fit_parameters(folder, temp_c, logs)
         model = model_gains(folder, parameters, vdd, vptat)
         transistors = [channel[f"channel_c{code:02d}"] for code in CODES]
@@ -407,7 +417,6 @@ def main():
     for code in CODES:
         print(f"model_c{code:02d} = {model[code]:.6g}")
         print(f"channel_c{code:02d} = {transistors[code]:.6g}")
-    print(f"ota_dc_mv = {channel['ota_dc_mv']:.6g}")
     return 0
 
 
