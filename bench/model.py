@@ -29,6 +29,7 @@ SIGNAL_HZ = 100.0
 PSRR_HZ = 1e3
 NOISE_LOW, NOISE_HIGH = 1.0, 1e3
 MODEL_STEP_S = 10e-6
+C_IN, C_F = 30e-12, 0.3e-12
 SWEEP_BELOW, SWEEP_ABOVE, SWEEP_STEP = -0.11, 0.10, 0.0075
 
 
@@ -122,10 +123,12 @@ def ccia_deck(header_path, netlist):
               "let level = (v(ap) + v(an))/2", 'echo "ccia_out_cm = $&level"',
               "ac dec 10 0.01 10meg",
               "let gain = db(v(ap) - v(an)) - db(v(sp) - v(sn))",
-              "let ota = db(v(ap) - v(an)) - db(v(xccia.gp) - v(xccia.gn))",
+              "let ota = (v(ap) - v(an))/(v(xccia.gp) - v(xccia.gn))",
+              "let ota_real = real(ota)", "let ota_imaginary = imag(ota)",
               "wrdata model_ccia_ac.txt gain",
-              f"meas ac ota_gain_db find ota at={SIGNAL_HZ:g}",
-              f'echo "ota_100_db = $&ota_gain_db"',
+              f"meas ac ota_re find ota_real at={SIGNAL_HZ:g}",
+              f"meas ac ota_im find ota_imaginary at={SIGNAL_HZ:g}",
+              'echo "ota_100_re = $&ota_re"', 'echo "ota_100_im = $&ota_im"',
               "destroy all",
               f"noise v(ap, an) vsig dec 10 {NOISE_LOW:g} {NOISE_HIGH:g}",
               "setplot noise1", "wrdata model_ccia_noise.txt inoise_spectrum"]
@@ -262,15 +265,16 @@ def fit_parameters(folder, temp_c, logs):
     found["C_STAGE"] = BENCH_IL / (found["N"] * ut) / (2 * math.pi * pole_rest) - 2e-12
     found["SERVO_SHARE"], found["F_SERVO"] = modelfit.servo_law(ratios, sweeps, SIGNAL_HZ, "servo")
 
-    # Input amplifier: band edges, OTA gain and the capacitance that closes its gain
+    # Input amplifier: OTA pole from its gain at 100 Hz, and the input capacitance that closes the loop
     frequencies, gain = pairs(Path(folder) / "model_ccia_ac.txt", 1)
-    found["F_HIGHPASS"], found["F_OTA"] = modelfit.band_edges(frequencies, gain, SIGNAL_HZ, "input amplifier band")
-    ccia = needed(logs["ccia"], ["ota_100_db", "g_pseudo_p", "g_pseudo_n"], "ccia")
+    found["F_HIGHPASS"], figures["ccia_upper_hz"] = modelfit.band_edges(frequencies, gain, SIGNAL_HZ,
+                                                                      "input amplifier band")
+    ccia = needed(logs["ccia"], ["ota_100_re", "ota_100_im", "g_pseudo_p", "g_pseudo_n"], "ccia")
+    open_loop, found["F_OTA"] = modelfit.single_pole(SIGNAL_HZ, ccia["ota_100_re"], ccia["ota_100_im"], "OTA gain")
+    found["A0_DB"] = 20 * math.log10(open_loop)
     closed = 10 ** (float(numpy_interp(SIGNAL_HZ, frequencies, gain)) / 20)
-    open_loop = 10 ** (ccia["ota_100_db"] / 20)
-    c_in, c_f = 30e-12, 0.3e-12
-    found["A0_DB"] = ccia["ota_100_db"]
-    found["C_OTA"] = c_f * open_loop * (c_in / c_f / closed - 1) - c_in - c_f
+    inverse_beta = modelfit.noise_gain(closed, C_IN / C_F, ccia["ota_100_re"], ccia["ota_100_im"], "input amplifier")
+    found["C_OTA"] = C_F * inverse_beta - C_IN - C_F
     found["G_PSEUDO"] = (ccia["g_pseudo_p"] + ccia["g_pseudo_n"]) / 2
 
     # Noise of the amplifier without its pseudo-resistors, which .noise leaves silent

@@ -213,6 +213,23 @@ def servo_law(ratios, sweeps, reference_hz, what="servo"):
     return math.exp(best_share), math.exp(best_pole)
 
 
+def single_pole(frequency, real, imaginary, what="open-loop gain"):
+    """(DC gain, pole in Hz) of A0 / (1 + j f/pole) from its value at one frequency."""
+    if frequency <= 0 or real <= 0 or imaginary >= 0:
+        raise MeasureError(f"{what}: a single pole needs a positive real part and a lagging phase")
+    return math.hypot(real, imaginary) ** 2 / real, frequency * real / -imaginary
+
+
+def noise_gain(closed, ideal, real, imaginary, what="feedback"):
+    """1/beta of a loop whose closed gain is ideal / (1 + (1/beta)/A), from |closed| and the complex A."""
+    if not 0 < closed < ideal:
+        raise MeasureError(f"{what}: the closed gain {closed:.6g} must lie between 0 and {ideal:.6g}")
+    magnitude = math.hypot(real, imaginary)
+    if magnitude <= 0:
+        raise MeasureError(f"{what}: the open-loop gain is zero")
+    return -real + math.sqrt((magnitude * ideal / closed) ** 2 - imaginary ** 2)
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------

@@ -1,52 +1,52 @@
 // ==============================================================================
 // linexa_model.sv -- real-number model of the LINEXA channel
 // ==============================================================================
-// The defaults are the typical corner's values. The model bench overrides every
-// fitted parameter from its own block runs at each corner.
+// The defaults are the model bench's fit at tt (signoff sim, no mismatch). The
+// bench overrides every fitted parameter from its own block runs at each corner.
 
 `timescale 1ns / 1ps
 
 module linexa_model #(
     // transconductor and string
-    parameter real N             = 1.35,       // slope factor in exp(VP / (N^2 UT))
-    parameter real N_BEND        = 0.0,        // 1/V, rise of n^2 with VP
-    parameter real N_DAC         = 1.43,       // exponent of the Ib law, I0 ~ Ib^(-1/N_DAC)
-    parameter real I_SCALE       = 6.06,       // W3/Wr2 (W1/Wr1)^(1/n) and what the fit adds
-    parameter real VP_SCALE      = 1.0,        // tap voltage against the design law
-    parameter real VP_OFFSET     = 0.0,        // V
-    parameter real I0_OFFSET_DB  = 0.0,        // mismatch draw, not fitted
+    parameter real N             = 1.3261,      // slope factor in exp(VP / (N^2 UT))
+    parameter real N_BEND        = 0.202378,    // 1/V, rise of n^2 with VP
+    parameter real N_DAC         = 1.2744,      // exponent of the Ib law, I0 ~ Ib^(-1/N_DAC)
+    parameter real I_SCALE       = 6.85919,     // scale of the law, W3/Wr2 (W1/Wr1)^(1/n) by design
+    parameter real VP_SCALE      = 0.991652,    // tap voltage against the design law
+    parameter real VP_OFFSET     = 4.4667e-04,  // V
+    parameter real I0_OFFSET_DB  = 0.0,         // mismatch draw, not fitted
 
     // gain stage
-    parameter real K_STAGE       = 1.014,      // gain against I0 / (2 IL)
-    parameter real STAGE_POWER   = 1.0,        // exponent of I0 / (2 IL) in the gain
-    parameter real I_SPEC_PAIR   = 20.0e-6,    // A, specific current of one pair side
-    parameter real C_LOAD        = 2.0e-12,    // F a side
-    parameter real C_STAGE       = 0.3e-12,    // F a side, stage's own
-    parameter real POLE_I0       = 0.0,        // share of I0 / (2 IL) in the output conductance
-    parameter real SERVO_SHARE   = 0.875,      // servo loop gain against I0 / (2 IL)
-    parameter real F_SERVO       = 1.0e-3,     // Hz, servo filter pole
+    parameter real K_STAGE       = 0.995048,    // gain against I0 / (2 IL)
+    parameter real STAGE_POWER   = 0.988549,    // exponent of I0 / (2 IL) in the gain
+    parameter real I_SPEC_PAIR   = 1.6959e-05,  // A, specific current of one pair side
+    parameter real C_LOAD        = 2.0e-12,     // F a side
+    parameter real C_STAGE       = 7.3445e-13,  // F a side, stage's own
+    parameter real POLE_I0       = 2.0184e-04,  // share of I0 / (2 IL) in the output conductance
+    parameter real SERVO_SHARE   = 0.826783,    // servo loop gain against I0 / (2 IL)
+    parameter real F_SERVO       = 1.3915e-03,  // Hz, servo filter pole
 
     // input amplifier
-    parameter real C_IN          = 30.0e-12,   // F
-    parameter real C_F           = 0.3e-12,    // F
-    parameter real C_OTA         = 1.0e-12,    // F, OTA input
-    parameter real A0_DB         = 84.0,       // OTA open-loop gain
-    parameter real F_HIGHPASS    = 0.12,       // Hz, pseudo-resistor with Cf
-    parameter real F_OTA         = 20.0e3,     // Hz, closed-loop pole of the input amplifier
+    parameter real C_IN          = 30.0e-12,    // F
+    parameter real C_F           = 0.3e-12,     // F
+    parameter real C_OTA         = 1.3977e-12,  // F, OTA input
+    parameter real A0_DB         = 80.3519,     // OTA open-loop gain at DC
+    parameter real F_HIGHPASS    = 0.111205,    // Hz, pseudo-resistor with Cf
+    parameter real F_OTA         = 98.3288,     // Hz, OTA open-loop pole
 
     // noise referred to the input
-    parameter real NOISE_WHITE   = 60.0e-9,    // V/rtHz
-    parameter real NOISE_CORNER  = 30.0,       // Hz, 1/f corner
-    parameter real G_PSEUDO      = 2.0e-13,    // S a side, pseudo-resistor and junctions
+    parameter real NOISE_WHITE   = 4.6718e-08,  // V/rtHz
+    parameter real NOISE_CORNER  = 424.187,     // Hz, 1/f corner
+    parameter real G_PSEUDO      = 2.1044e-13,  // S a side, pseudo-resistor and junctions
 
     // supply rejection
-    parameter real PSRR_DB       = 89.0,       // at 1 kHz
-    parameter real F_PSRR        = 1.0e6,      // Hz, zero of the supply path
+    parameter real PSRR_DB       = 108.258,     // at 1 kHz
+    parameter real F_PSRR        = 6147.87,     // Hz, zero of the supply path
 
     // comparator and output
-    parameter real COMP_RATIO    = 12.6,       // I0 against IL at the trip
-    parameter real V_CM          = 0.9,        // V
-    parameter real STEP_S        = 1.0e-6      // s, time step of the band sections
+    parameter real COMP_RATIO    = 12.6,        // I0 against IL at the trip
+    parameter real V_CM          = 0.9,         // V
+    parameter real STEP_S        = 1.0e-6       // s, time step of the band sections
 ) (
     input  real        inp,
     input  real        inn,
@@ -142,11 +142,18 @@ module linexa_model #(
     // ------------------------------------------------------------------------
     // Input amplifier
     // ------------------------------------------------------------------------
+    // A single-pole OTA in the capacitive loop leaves one closed-loop pole at
+    // F_OTA (1 + A0 beta), and the DC gain Cin/Cf short by 1 / (1 + A0 beta).
+    function automatic real loop_gain();
+        loop_gain = 10.0 ** (A0_DB / 20.0) * C_F / (C_IN + C_F + C_OTA);
+    endfunction
+
     function automatic real ccia_gain();
-        real a0, noise_gain;
-        a0         = 10.0 ** (A0_DB / 20.0);
-        noise_gain = (C_IN + C_F + C_OTA) / C_F;
-        ccia_gain  = (C_IN / C_F) / (1.0 + noise_gain / a0);
+        ccia_gain = (C_IN / C_F) * loop_gain() / (1.0 + loop_gain());
+    endfunction
+
+    function automatic real ccia_pole();
+        ccia_pole = F_OTA * (1.0 + loop_gain());
     endfunction
 
     // ------------------------------------------------------------------------
@@ -158,7 +165,7 @@ module linexa_model #(
         high      = (f / F_HIGHPASS) / $sqrt(1.0 + (f / F_HIGHPASS) ** 2);
         servo     = $sqrt((1.0 + (f / F_SERVO) ** 2)
                           / ((1.0 + servo_loop(tail, bench_il)) ** 2 + (f / F_SERVO) ** 2));
-        low_ota   = 1.0 / $sqrt(1.0 + (f / F_OTA) ** 2);
+        low_ota   = 1.0 / $sqrt(1.0 + (f / ccia_pole()) ** 2);
         low_stage = 1.0 / $sqrt(1.0 + (f / stage_pole(tail, bench_il, ptat)) ** 2);
         band_magnitude = high * servo * low_ota * low_stage;
     endfunction
@@ -249,7 +256,7 @@ module linexa_model #(
             highpass_state = highpass_state + section(F_HIGHPASS) * ((inp - inn) - highpass_state);
             supply_state   = supply_state + section(F_HIGHPASS) * (vdd - supply_state);
             vid            = (inp - inn) - highpass_state;
-            ota_state      = ota_state + section(F_OTA) * (vid + supply_share * (vdd - supply_state) - ota_state);
+            ota_state      = ota_state + section(ccia_pole()) * (vid + supply_share * (vdd - supply_state) - ota_state);
             stage_state    = stage_state + section(pole_stage) * (gain_now * ota_state - stage_state);
 
             vod            = stage_state - servo_loop(i0, il) * servo_state;

@@ -105,6 +105,33 @@ class Band(unittest.TestCase):
             modelfit.band_edges(*columns("model_band_short.txt"), 100)
 
 
+class Loop(unittest.TestCase):
+    """An OTA of 80 dB with a pole at 100 Hz, in a loop of noise gain 106, read at 100 Hz."""
+
+    def open_loop(self, frequency=100.0):
+        value = 1e4 / (1 + 1j * frequency / 100.0)
+        return value.real, value.imag
+
+    def test_single_pole(self):
+        dc, pole = modelfit.single_pole(100.0, *self.open_loop())
+        self.assertAlmostEqual(dc, 1e4, delta=1e-6)
+        self.assertAlmostEqual(pole, 100.0, delta=1e-9)
+        dc, pole = modelfit.single_pole(1e3, *self.open_loop(1e3))
+        self.assertAlmostEqual(pole, 100.0, delta=1e-9)
+
+    def test_noise_gain(self):
+        real, imaginary = self.open_loop()
+        closed = abs(100 / (1 + 106 / complex(real, imaginary)))
+        self.assertAlmostEqual(modelfit.noise_gain(closed, 100, real, imaginary), 106, delta=1e-6)
+
+    def test_leading_phase_or_gain_above_ideal(self):
+        real, imaginary = self.open_loop()
+        with self.assertRaises(MeasureError):
+            modelfit.single_pole(100.0, real, -imaginary)
+        with self.assertRaises(MeasureError):
+            modelfit.noise_gain(101, 100, real, imaginary)
+
+
 class Servo(unittest.TestCase):
     def sweeps(self):
         ratio, frequency, gain = data.columns(CASES / "model_servo.txt", 3)
