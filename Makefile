@@ -7,12 +7,12 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/linexa.toml
 CORNER  ?= tt
 JOBS    ?= 8
-BENCHES := trim span expo noise psrr power channel loops startup supply_square code_step
+BENCHES := trim span expo noise psrr power channel loops startup supply_square code_step model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all channel check test cases layout pictures crossings $(BENCHES) clean
+.PHONY: all channel check test cases layout pictures crossings records plots $(BENCHES) clean
 
 all: cosim layout
 
@@ -62,6 +62,25 @@ crossings: cosim layout
 	    $(SIGNOFF) sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	        --out build/crossings/$$bench || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+# One records run a corner, about two CPU minutes each; run with -j 2 at most,
+# for example: make -j 2 records, or make records RECORD_CORNERS=tt. A failed
+# run is written into its tables, and tools/records.py then exits non-zero.
+RECORD_CORNERS ?= tt ss_cold ff_hot
+
+records: $(addprefix records-,$(RECORD_CORNERS))
+	$(PYTHON) tools/records.py $(RECORD_CORNERS)
+
+records-%: layout
+	mkdir -p build/records
+	-$(SIGNOFF) sim bench/records.toml records --corner $* --samples 0 --out build/records/$* > build/records/$*.log 2>&1
+
+# Pictures of the records, drawn with matplotlib
+plots:
+	$(PYTHON) tools/plot_records.py
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -319,6 +319,11 @@ module model_bench;
     ) dut (.inp(inp), .inn(inn), .vdd(vdd), .il(il), .ib(ib), .vptat(vptat), .gain_code(gain_code),
            .ib_code(ib_code), .cal(cal), .cmp_rst(cmp_rst), .outp(outp), .outn(outn), .i0(i0), .comp(comp));
 
+{body}
+endmodule
+"""
+
+TONE_BODY = """\
     localparam real AMPLITUDE = 10.0e-6;
     localparam real TWO_PI = 6.28318530717959;
     localparam integer PER_PERIOD = {per_period};
@@ -351,36 +356,45 @@ module model_bench;
             $display("model_c%02d = %.6f", code, 20.0 * $log10(gain));
         end
         $finish;
-    end
-endmodule
-"""
+    end"""
 
 
-def model_gains(folder, parameters, vdd, vptat):
-    """Runs the model under Icarus with the fitted parameters as -P overrides; returns the gains at 100 Hz."""
-    per_period = round(1 / (SIGNAL_HZ * MODEL_STEP_S))
+def run_model(folder, name, parameters, body, vdd, vptat):
+    """Compiles the model under Icarus with the parameters as -P overrides around body, runs it, returns its output.
+
+    body is the bench's own code, formatted with {echo}, which prints every parameter back as the model
+    holds it. Icarus ignores an override that names no parameter of a root module, so each echo must
+    match what was passed.
+    """
     values = dict(parameters, STEP_S=MODEL_STEP_S, VDD_LEVEL=vdd, VPTAT_LEVEL=vptat)
-    names = [name for name in values if name not in ("VDD_LEVEL", "VPTAT_LEVEL")]
+    names = [key for key in values if key not in ("VDD_LEVEL", "VPTAT_LEVEL")]
     text = MODEL_BENCH.format(
-        parameters="\n".join(f"    parameter real {name} = 0.0;" for name in names),
-        overrides=",\n".join(f"        .{name}({name})" for name in names),
-        echo="\n".join(f'        $display("echo_{name} = %.9e", dut.{name});' for name in names),
-        per_period=per_period, step_ns=f"{MODEL_STEP_S * 1e9:g}", il=BENCH_IL, ib=BENCH_IB, reset_code=RESET_CODE)
-    source = Path(folder) / "model_bench.sv"
+        parameters="\n".join(f"    parameter real {key} = 0.0;" for key in names),
+        overrides=",\n".join(f"        .{key}({key})" for key in names),
+        body=body.replace("{echo}", "\n".join(f'        $display("echo_{key} = %.9e", dut.{key});' for key in names)))
+    source = Path(folder) / f"{name}.sv"
     source.write_text(text)
-    binary = Path(folder) / "model_bench.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)] + [f"-Pmodel_bench.{name}={value:.12g}" for name, value in values.items()]
-    command += [str(MODEL), str(source)]
-    for step in (command, ["vvp", "-n", str(binary)]):
+    binary = Path(folder) / f"{name}.vvp"
+    compile_step = ["iverilog", "-g2012", "-o", str(binary)]
+    compile_step += [f"-Pmodel_bench.{key}={value:.12g}" for key, value in values.items()] + [str(MODEL), str(source)]
+    for step, log in ((compile_step, "compile"), (["vvp", "-n", str(binary)], "run")):
         done = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=600)
-        (Path(folder) / ("model_compile.log" if step is command else "model_run.log")).write_text(done.stdout + done.stderr)
+        (Path(folder) / f"{name}_{log}.log").write_text(done.stdout + done.stderr)
         if done.returncode:
             raise ngspice.SimulationError(f"{step[0]} failed: {(done.stdout + done.stderr).strip()[:300]}")
     printed = ngspice.values(done.stdout)
-    for name in names:
-        echoed = printed.get(f"echo_{name.lower()}")
-        if echoed is None or not math.isclose(echoed, values[name], rel_tol=1e-6, abs_tol=1e-30):
-            raise ngspice.SimulationError(f"the model did not take {name} = {values[name]:.6g}")
+    for key in names:
+        echoed = printed.get(f"echo_{key.lower()}")
+        if echoed is None or not math.isclose(echoed, values[key], rel_tol=1e-6, abs_tol=1e-30):
+            raise ngspice.SimulationError(f"the model did not take {key} = {values[key]:.6g}")
+    return done.stdout
+
+
+def model_gains(folder, parameters, vdd, vptat):
+    """The model's gain at 100 Hz at every code, DAC at its reset code, from a tone through its band sections."""
+    body = TONE_BODY.format(per_period=round(1 / (SIGNAL_HZ * MODEL_STEP_S)), step_ns=f"{MODEL_STEP_S * 1e9:g}",
+                            il=BENCH_IL, ib=BENCH_IB, reset_code=RESET_CODE, echo="{echo}")
+    printed = ngspice.values(run_model(folder, "model_bench", parameters, body, vdd, vptat))
     missing = [code for code in CODES if f"model_c{code:02d}" not in printed]
     if missing:
         raise ngspice.SimulationError(f"the model run printed no gain at codes {missing}")
@@ -390,28 +404,38 @@ def model_gains(folder, parameters, vdd, vptat):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
+def corner():
+    """The header, netlist, run folder, temperature and supply that signoff gives this run."""
+    header_path, netlist, folder = ngspice.environment()
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not (math.isfinite(temp_c) and math.isfinite(vdd)):
+        raise ngspice.SimulationError("SIGNOFF_TEMP and SIGNOFF_VDD must be set by signoff")
+    return header_path, netlist, folder, temp_c, vdd
+
+
+def measure(header_path, netlist, folder, temp_c, vdd):
+    """Block decks, fits, the model run and the channel run: parameters, figures, model and channel gains."""
+    vptat = 0.25 * (temp_c + 273.15) / T_REF
+    tap8 = vptat * (BELOW + 8) / UNITS
+    logs = {"ccia": ngspice.run(folder, "model_ccia", ccia_deck(header_path, netlist))}
+    level = needed(logs["ccia"], ["ccia_out_cm"], "ccia")["ccia_out_cm"]
+    logs["taps"] = ngspice.run(folder, "model_taps", taps_deck(header_path, netlist))
+    logs["expo"] = ngspice.run(folder, "model_expo", expo_deck(header_path, netlist, tap8, level))
+    logs["stage"] = ngspice.run(folder, "model_stage", stage_deck(header_path, netlist, level, vptat))
+    logs["channel"] = ngspice.run(folder, "model_channel", channel_deck(header_path, netlist))
+    channel = needed(logs["channel"], [f"channel_c{code:02d}" for code in CODES], "channel")
+    parameters, figures, vptat = fit_parameters(folder, temp_c, logs)
+    model = model_gains(folder, parameters, vdd, vptat)
+    return parameters, figures, model, [channel[f"channel_c{code:02d}"] for code in CODES]
+
+
 def main():
     try:
-        header_path, netlist, folder = ngspice.environment()
-        temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not (math.isfinite(temp_c) and math.isfinite(vdd)):
-            raise ngspice.SimulationError("SIGNOFF_TEMP and SIGNOFF_VDD must be set by signoff")
-        vptat = 0.25 * (temp_c + 273.15) / T_REF
-        tap8 = vptat * (BELOW + 8) / UNITS
-        logs = {"ccia": ngspice.run(folder, "model_ccia", ccia_deck(header_path, netlist))}
-        level = needed(logs["ccia"], ["ccia_out_cm"], "ccia")["ccia_out_cm"]
-        logs["taps"] = ngspice.run(folder, "model_taps", taps_deck(header_path, netlist))
-        logs["expo"] = ngspice.run(folder, "model_expo", expo_deck(header_path, netlist, tap8, level))
-        logs["stage"] = ngspice.run(folder, "model_stage", stage_deck(header_path, netlist, level, vptat))
-        logs["channel"] = ngspice.run(folder, "model_channel", channel_deck(header_path, netlist))
-        channel = needed(logs["channel"], [f"channel_c{code:02d}" for code in CODES], "channel")
-        parameters, figures, vptat = fit_parameters(folder, temp_c, logs)
-        model = model_gains(folder, parameters, vdd, vptat)
-        transistors = [channel[f"channel_c{code:02d}"] for code in CODES]
+        parameters, figures, model, transistors = measure(*corner())
         worst, error = modelfit.worst_error(model, transistors)
-    except (ngspice.SimulationError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
+    except (ngspice.SimulationError, MeasureError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
         return 1
 
     print(f"gain_err_db = {abs(error):.6g}")

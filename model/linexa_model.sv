@@ -96,18 +96,21 @@ module linexa_model #(
 
     // n^2 may grow with VP, which takes the bend of the measured law. A pure
     // exponential missed it by about 0.3 dB at the ends of the code range.
-    function automatic real tail_current(input integer code, input integer dac_code,
-                                         input real bench_il, input real bench_ib, input real ptat);
-        real ut, ib_dac, vp;
-        ut     = thermal_voltage(ptat);
-        vp     = tap_voltage(code, ptat);
+    function automatic real tail_at(input real vp, input integer dac_code,
+                                    input real bench_il, input real bench_ib, input real ptat);
+        real ib_dac;
         ib_dac = dac_current(dac_code, bench_ib);
         if (bench_il <= 0.0 || ib_dac <= 0.0 || ptat <= 0.0)
-            tail_current = 0.0;
+            tail_at = 0.0;
         else
-            tail_current = I_SCALE * bench_il * (bench_il / ib_dac) ** (1.0 / N_DAC)
-                           * $exp(vp / (N * N * ut * (1.0 + N_BEND * vp)))
-                           * 10.0 ** (I0_OFFSET_DB / 20.0);
+            tail_at = I_SCALE * bench_il * (bench_il / ib_dac) ** (1.0 / N_DAC)
+                      * $exp(vp / (N * N * thermal_voltage(ptat) * (1.0 + N_BEND * vp)))
+                      * 10.0 ** (I0_OFFSET_DB / 20.0);
+    endfunction
+
+    function automatic real tail_current(input integer code, input integer dac_code,
+                                         input real bench_il, input real bench_ib, input real ptat);
+        tail_current = tail_at(tap_voltage(code, ptat), dac_code, bench_il, bench_ib, ptat);
     endfunction
 
     // ------------------------------------------------------------------------

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plot_records.py -- pictures of the model records
+# ==============================================================================
+"""Draws the model against the transistors from doc/records into small PNGs in doc/."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+class RecordError(Exception):
+    """A record is missing, says it was not measured, or is garbled."""
+
+
+def read(records, kind, corner):
+    """(column names, columns, commit) of one record."""
+    path = records / f"{kind}_{corner}.txt"
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record; run make records")
+    lines = path.read_text().splitlines()
+    body = [line for line in lines if line.strip() and not line.startswith("#")]
+    if not body or body[0].startswith("Not measured"):
+        raise RecordError(f"{path}: {body[0] if body else 'empty'}")
+    revision = re.search(r"on commit ([^.]+)\.", "\n".join(lines))
+    drawn = re.search(r"# Netlist: (.+?) from their extracted layouts", "\n".join(lines))
+    names = body[0].split()
+    try:
+        rows = [[float(word) for word in line.split()] for line in body[1:]]
+    except ValueError:
+        raise RecordError(f"{path}: a row is not numbers") from None
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise RecordError(f"{path}: rows do not match the {len(names)} columns")
+    source = f"{revision[1] if revision else 'unknown commit'}, {drawn[1] if drawn else 'no block'} extracted"
+    return names, [list(column) for column in zip(*rows)], source
+
+
+def figure(title):
+    plot, axes = pyplot.subplots(figsize=(5.2, 3.6), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    return plot, axes
+
+
+def finish(plot, axes, source, path):
+    axes.legend(fontsize=7)
+    plot.text(0.01, 0.01, f"Model and transistors, make records on {source}", fontsize=6, color="grey")
+    plot.tight_layout(rect=(0, 0.03, 1, 1))
+    plot.savefig(path)
+    pyplot.close(plot)
+
+
+def gain(records, out):
+    plot, axes = figure("Gain against code at 100 Hz, DAC at code 32")
+    for corner in CORNERS:
+        _, (codes, model, transistors), source = read(records, "gain", corner)
+        axes.plot(codes, model, "-", color=COLOURS[corner], label=f"model, {corner}")
+        axes.plot(codes, transistors, "o", color=COLOURS[corner], markersize=3, label=f"transistors, {corner}")
+    axes.set_xlabel("gain_code")
+    axes.set_ylabel("gain (dB)")
+    finish(plot, axes, source, out / "model_gain.png")
+
+
+def expo(records, out):
+    plot, axes = figure("I0 against the tap voltage, DAC at code 32")
+    for corner in CORNERS:
+        _, (volts, model, transistors), source = read(records, "expo", corner)
+        axes.semilogy(volts, model, "-", color=COLOURS[corner], label=f"model, {corner}")
+        axes.semilogy(volts, transistors, "o", color=COLOURS[corner], markersize=3, label=f"transistors, {corner}")
+    axes.set_xlabel("VP (V)")
+    axes.set_ylabel("I0 (A)")
+    finish(plot, axes, source, out / "model_expo.png")
+
+
+def noise(records, out):
+    plot, axes = figure("Input-referred noise at code 15")
+    for corner in CORNERS:
+        _, (frequencies, model, transistors), source = read(records, "noise", corner)
+        axes.loglog(frequencies, [1e9 * value for value in model], "-", color=COLOURS[corner], label=f"model, {corner}")
+        axes.loglog(frequencies, [1e9 * value for value in transistors], "o", color=COLOURS[corner], markersize=3,
+                    label=f"transistors, {corner}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("density (nV/rtHz)")
+    finish(plot, axes, source, out / "model_noise.png")
+
+
+def psrr(records, out):
+    plot, axes = figure("Input-referred supply rejection at code 8")
+    for corner in CORNERS:
+        _, (frequencies, model, transistors), source = read(records, "psrr", corner)
+        axes.semilogx(frequencies, model, "-", color=COLOURS[corner], label=f"model, {corner}")
+        axes.semilogx(frequencies, transistors, "o", color=COLOURS[corner], markersize=3, label=f"transistors, {corner}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    finish(plot, axes, source, out / "model_psrr.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "records")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    arguments = parser.parse_args(argv)
+    try:
+        for draw in (gain, expo, noise, psrr):
+            draw(arguments.records, arguments.out)
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
