@@ -181,7 +181,27 @@ def model_fits():
     write("model_stage.txt", [(tail, law(tail)) for tail in tails])
 
 
+def records():
+    # A records run at tt with one small table of each kind and signoff's log, a log of a failed run at
+    # ss_cold with no tables, and a written table whose row is garbled.
+    run = CASES / "records" / "tt" / "spec" / "records" / "tt"
+    run.mkdir(parents=True, exist_ok=True)
+    head = {"gain": "code model_db transistors_db", "band": "frequency_hz model_c00_db transistors_c00_db",
+            "noise": "frequency_hz model_v_rthz transistors_v_rthz", "psrr": "frequency_hz model_db transistors_db",
+            "expo": "vp_v model_a transistors_a"}
+    for kind, names in head.items():
+        (run / f"record_{kind}.txt").write_text(names + "\n1 40.1 40.0\n2 42.1 42.2\n3 44.0 44.0\n")
+    (CASES / "records" / "tt.log").write_text(
+        "records tt: gain_err_db=0.1\nNot a sign-off. Schematic of vd_string, bias; runs in build/records/tt/spec\n")
+    (CASES / "records" / "ss_cold.log").write_text(
+        "records ss_cold: the command of bench records exited with 1: error: ngspice failed on model_ccia.sp\n")
+    (CASES / "records_garbled").mkdir(exist_ok=True)
+    (CASES / "records_garbled" / "gain_tt.txt").write_text(
+        "# gain_tt.txt -- garbled\ncode model_db transistors_db\n0 40.0 40.1\n1 42.0 4x2.1\n")
+
+
 if __name__ == "__main__":
+    records()
     model_fits()
     noise_parts()
     bands()

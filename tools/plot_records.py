@@ -5,11 +5,12 @@
 """Draws the model against the transistors from doc/records into small PNGs in doc/."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import matplotlib
+
+from records import RecordError, read_record as read
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
@@ -17,32 +18,6 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-
-
-class RecordError(Exception):
-    """A record is missing, says it was not measured, or is garbled."""
-
-
-def read(records, kind, corner):
-    """(column names, columns, commit) of one record."""
-    path = records / f"{kind}_{corner}.txt"
-    if not path.is_file():
-        raise RecordError(f"{path}: no such record; run make records")
-    lines = path.read_text().splitlines()
-    body = [line for line in lines if line.strip() and not line.startswith("#")]
-    if not body or body[0].startswith("Not measured"):
-        raise RecordError(f"{path}: {body[0] if body else 'empty'}")
-    revision = re.search(r"on commit ([^.]+)\.", "\n".join(lines))
-    drawn = re.search(r"# Netlist: (.+?) from their extracted layouts", "\n".join(lines))
-    names = body[0].split()
-    try:
-        rows = [[float(word) for word in line.split()] for line in body[1:]]
-    except ValueError:
-        raise RecordError(f"{path}: a row is not numbers") from None
-    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
-        raise RecordError(f"{path}: rows do not match the {len(names)} columns")
-    source = f"{revision[1] if revision else 'unknown commit'}, {drawn[1] if drawn else 'no block'} extracted"
-    return names, [list(column) for column in zip(*rows)], source
 
 
 def figure(title):

@@ -30,6 +30,32 @@ SOURCES = {
 }
 
 
+class RecordError(Exception):
+    """A record is missing, says it was not measured, or is garbled."""
+
+
+def read_record(records, kind, corner):
+    """(column names, columns, source) of one table, source naming its commit and extracted blocks."""
+    path = Path(records) / f"{kind}_{corner}.txt"
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record; run make records")
+    lines = path.read_text().splitlines()
+    body = [line for line in lines if line.strip() and not line.startswith("#")]
+    if not body or body[0].startswith("Not measured"):
+        raise RecordError(f"{path}: {body[0] if body else 'empty'}")
+    revision = re.search(r"on commit ([^.]+)\.", "\n".join(lines))
+    drawn = re.search(r"# Netlist: (.+?) from their extracted layouts", "\n".join(lines))
+    names = body[0].split()
+    try:
+        rows = [[float(word) for word in line.split()] for line in body[1:]]
+    except ValueError:
+        raise RecordError(f"{path}: a row is not numbers") from None
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise RecordError(f"{path}: rows do not match the {len(names)} columns")
+    source = f"{revision[1] if revision else 'unknown commit'}, {drawn[1] if drawn else 'no block'} extracted"
+    return names, [list(column) for column in zip(*rows)], source
+
+
 def commit():
     """The commit that the records were made on, marked when the tree held changes."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -46,13 +72,20 @@ def drawn_cells():
     return [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
 
 
+def shown(path):
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def failure(log_path):
     """What the signoff log says went wrong, or why there is no log."""
     if not log_path.is_file():
-        return f"no run log at {log_path.relative_to(ROOT)}"
+        return f"no run log at {shown(log_path)}"
     text = log_path.read_text()
     errors = re.findall(r"(?m)^.*(?:error|exited|not measured|failed).*$", text, re.IGNORECASE)
-    return errors[0].strip() if errors else "the run wrote no record; see " + str(log_path.relative_to(ROOT))
+    return errors[0].strip() if errors else f"the run wrote no record; see {shown(log_path)}"
 
 
 def netlist(log_path):
