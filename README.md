@@ -65,7 +65,8 @@ and the project's own rows.
 | pm_cmfb | at least 45 deg | 62.3 deg | 64.5 deg | 61.0 deg | yes |
 | pm_servo | at least 45 deg | 80.7 deg | 93.7 deg | 80.7 deg | yes |
 | startup | at most 100 us | 67.8 us | 75.4 us | 62.3 us | yes |
-| model_gain, logic, reset and flow rows | see the specification | not built | | | |
+| model_gain, 16 codes, signoff sim on 90a6b76 (not in a CI run yet) | at most 0.5 dB | 0.029 dB | 0.048 dB | 0.094 dB | yes |
+| logic, reset and flow rows | see the specification | not built | | | |
 | ota_dc rows (own), every bench | at most 10 mV | 0.019 mV worst | 0.069 mV worst | 0.0002 mV worst | yes |
 | dc_path (own) | at most 1e13 ohm | 4.75e12 ohm | 2.24e12 ohm | 0.96e12 ohm | yes |
 | band_edge (own) | at most 1 Hz | 0.12 Hz | 0.21 Hz | 0.66 Hz | yes |
@@ -82,8 +83,12 @@ configurations. The layout fault tests/faults/expo_well_contact.patch is
 caught by LVS, and the circuit fault tests/faults/ota_comp_cap.patch by
 pm_cmfb. Every row of the specification that the channel's transistors
 set is met, so expo_gm, gain_stage and ib_dac end with SIGNOFF PASS. The
-model, the logic bench, the reset test, the synthesis and the flow are
-not built yet, and their rows and parts are listed in signoff/pending,
+model_gain row was read with `signoff sim` at each corner and has not been
+through a CI run yet. In a copy with the circuit fault
+tests/faults/string_tap.patch, which wires tap 11 of the string to the
+node of tap 12, the model bench read 1.71 dB at tt (signoff sim, code 11).
+The logic bench, the reset test, the synthesis and the flow are not
+built yet, and their rows and parts are listed in signoff/pending,
 which CI prints, so linexa ends with SIGNOFF OPEN and nothing of the
 channel as a whole is signed off yet.
 
@@ -124,11 +129,64 @@ an 8-clock warm-up slot and decides the six DAC bits in 8 clocks each, and
 raises done at the 59th clock after rst_n rises. From then on gain_code
 follows gain_set, and the clock may be stopped.
 
-## 3. Set-up and use
+## 3. Model
+
+model/linexa_model.sv is a real-number SystemVerilog model of the channel
+that Icarus (`iverilog -g2012`) and Verilator (`--binary --timing`) both
+read. Its ports are listed below, in order.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| inp, inn | in | real | Electrode voltages, V |
+| vdd | in | real | Supply, V |
+| il, ib | in | real | Bench currents IL and Ib into the pins, A |
+| vptat | in | real | PTAT voltage, V, which sets the model's temperature |
+| gain_code | in | logic [3:0] | Gain code |
+| ib_code | in | logic [5:0] | DAC code, 32 at reset |
+| cal | in | logic | Calibration running, which leaves I0 unchanged since M2 copies M3 |
+| cmp_rst | in | logic | Comparator auto-zero |
+| outp, outn | out | real | Outputs about 0.9 V, through the band in time steps of STEP_S |
+| i0 | out | real | Tail current I0 of the transconductor, A |
+| comp | out | logic | Low while I0 exceeds 12.6 IL, high otherwise, x during cmp_rst |
+
+I0 is I_SCALE IL (IL/Ib)^(1/N_DAC) exp(VP/(N^2 UT (1 + N_BEND VP))), with
+Ib = 10 ib (32 + ib_code)/64 and VP on the string's linear law, offset by
+I0_OFFSET_DB, which stands for mismatch and is not fitted. The gain is the
+input amplifier's Cin/Cf closed by a single-pole OTA, times
+K_STAGE (I0/(2 IL))^STAGE_POWER with EKV's inversion factor of the pair.
+The band holds the pseudo-resistors' high-pass with Cf, the DC servo, the
+input amplifier's closed-loop pole and the stage's output pole. Functions
+give the gain (gain_db), the input-referred noise density and its
+integral (noise_density, noise_rms) and PSRR (psrr_db). Every quantity is
+a parameter whose default is the model bench's fit at tt.
+
+The model bench (bench/model.py, CI row model_gain) fits the parameters at
+each corner from its own block runs: the string's taps at all codes, a
+sweep of VP and five DAC codes on the transconductor, the input amplifier
+with its noise, the gain stage on its transconductor and bias at seven
+tails, and the channel's supply rejection at code 8. It then runs the model
+under Icarus and compares its gain at 100 Hz with the channel's .ac at all
+16 codes. One run took 67 to 82 s of CPU time on one thread at the three
+corners.
+
+`make records` (or `make records RECORD_CORNERS=tt`, with -j 2 at most)
+runs the same fits with the channel's band, noise and supply rejection
+over frequency, and writes the tables of doc/records, which name the run
+and the netlist that made them. `make plots` draws doc/model_gain.png,
+doc/model_expo.png, doc/model_noise.png and doc/model_psrr.png from them.
+In those records at 1 Hz to 1 kHz and code 15 the model reads 2.96, 3.02
+and 3.22 uVrms against the transistors' 3.00, 3.02 and 3.31 uVrms at tt,
+ss_cold and ff_hot. Its band follows the channel within 0.41 dB from
+0.1 Hz to 10 kHz at codes 0, 8 and 15, and its PSRR within 0.86 dB up
+to 10 kHz but not above, where the supply path has more poles than the
+model's one.
+
+## 4. Set-up and use
 
 The project needs these tools on the PATH: ngspice 45 with Verilator for
-d_cosim, Magic with the kit's sky130A set-up under PDK_ROOT, Python 3 with
-NumPy, GNU make, and `signoff`, the sign-off command
+d_cosim, Icarus Verilog for the model bench, Magic with the kit's sky130A
+set-up under PDK_ROOT, Python 3 with NumPy, GNU make, and `signoff`, the
+sign-off command
 that judges every figure against the locked limits in
 signoff/linexa.limits.toml. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -146,10 +204,11 @@ Two commands do all the set-up on a fresh machine.
 `make layout` draws the three blocks into build/layout, `make pictures`
 writes their pictures with KLayout's Python (`PYTHON_EXE=$PYTHON_EXE`), and
 `make crossings` runs one bench a block at the crossings of the ranges,
-outside CI. CI runs `.ci/run`, which installs what it needs and calls
-`make test`.
+outside CI. The record pictures need matplotlib, which CI does not
+install (`python3 -m pip install matplotlib`, then `make plots`). CI runs
+`.ci/run`, which installs what it needs and calls `make test`.
 
-## 4. Files
+## 5. Files
 
 The repository is laid out as follows.
 
@@ -157,11 +216,12 @@ The repository is laid out as follows.
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the top level ip/linexa.spice |
 | rtl/ | Calibration logic and its d_cosim wrapper |
-| bench/ | The sign-off benches, their shared fixture, the command benches trim and loops, and the crossing corners |
+| model/ | Real-number model of the channel |
+| bench/ | The sign-off benches, their shared fixture, the command benches trim, loops and model, the records bench and the crossing corners |
 | bench/block/ | Block testbenches and mismatch budget benches run by hand with ngspice |
 | layout/ | One Magic script a drawn block |
 | measure/ | Figures computed from bench data (fits, noise, margins, settling) |
 | tests/ | Unit tests of measure/ and their inputs in tests/cases/ |
-| tools/ | Scripts that write the regular netlists, the d_cosim build and the layout pictures |
+| tools/ | Scripts that write the regular netlists, the d_cosim build, the layout pictures and the model records |
 | signoff/ | The channel's configuration, one configuration a drawn block, the locked limits and the pending list |
-| doc/ | Design review, design notes and layout pictures |
+| doc/ | Design review, design notes, layout pictures, model pictures and doc/records, the model records |
