@@ -338,7 +338,7 @@ TONE_BODY = """\
         #({step_ns} * 3);
         total = 0;
         for (code = 0; code < 16; code = code + 1) begin
-            gain_code = code;
+            gain_code = code[3:0];
             in_phase = 0.0;
             quadrature = 0.0;
             for (step = 0; step < 3 * PER_PERIOD; step = step + 1) begin

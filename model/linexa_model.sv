@@ -215,11 +215,15 @@ module linexa_model #(
     // ------------------------------------------------------------------------
     // Tail current and comparator
     // ------------------------------------------------------------------------
-    // While cal is high M2, a copy of M3, holds the tail, so I0 does not move.
+    // While cal is high M2, a copy of M3, holds the tail, so I0 does not move,
+    // and M3 feeds the comparator. With cal low its node rests at vdd and comp
+    // stays high.
     always @* begin
         i0 = tail_current(int'(gain_code), int'(ib_code), il, ib, vptat);
         if (cmp_rst)
             comp = 1'bx;
+        else if (!cal)
+            comp = 1'b1;
         else
             comp = (i0 > COMP_RATIO * il) ? 1'b0 : 1'b1;
     end

@@ -221,6 +221,20 @@ class ModelRun(unittest.TestCase):
         self.assertAlmostEqual(steeper[15] - steeper[0], self.expected(15, dict(self.PARAMETERS, N=1.2))
                                - self.expected(0, dict(self.PARAMETERS, N=1.2)), delta=0.02)
 
+    def test_comparator(self):
+        # I0 at code 15 is near 1.1 uA, at code 0 near 40 nA, against 12.6 IL = 252 nA.
+        steps = [("0", "0", "15", "rest"), ("1", "0", "15", "above"), ("1", "0", "0", "below"), ("1", "1", "15", "zeroing")]
+        body = ["    initial begin", "{echo}", "        vdd = 1.8; vptat = 0.25; il = 20e-9; ib = 20e-9; ib_code = 6'd32;",
+                "        inp = 0.9; inn = 0.9;"]
+        for cal, zeroing, code, name in steps:
+            body += [f"        cal = 1'b{cal}; cmp_rst = 1'b{zeroing}; gain_code = 4'd{code}; #1;",
+                     f'        $display("comp {name} %b", comp);']
+        body += ["        $finish;", "    end"]
+        with tempfile.TemporaryDirectory() as folder:
+            printed = model.run_model(folder, "comparator", self.PARAMETERS, "\n".join(body), 1.8, 0.25)
+        found = dict(line.split()[1:] for line in printed.splitlines() if line.startswith("comp "))
+        self.assertEqual(found, {"rest": "1", "above": "0", "below": "1", "zeroing": "x"})
+
     def test_unknown_parameter_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(ngspice.SimulationError):

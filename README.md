@@ -143,11 +143,11 @@ read. Its ports are listed below, in order.
 | vptat | in | real | PTAT voltage, V, which sets the model's temperature |
 | gain_code | in | logic [3:0] | Gain code |
 | ib_code | in | logic [5:0] | DAC code, 32 at reset |
-| cal | in | logic | Calibration running, which leaves I0 unchanged since M2 copies M3 |
+| cal | in | logic | Calibration running: M3's current goes to the comparator, and M2 holds the tail at the same I0 |
 | cmp_rst | in | logic | Comparator auto-zero |
 | outp, outn | out | real | Outputs about 0.9 V, through the band in time steps of STEP_S |
 | i0 | out | real | Tail current I0 of the transconductor, A |
-| comp | out | logic | Low while I0 exceeds 12.6 IL, high otherwise, x during cmp_rst |
+| comp | out | logic | Low while cal is high and I0 exceeds 12.6 IL, high otherwise, x during cmp_rst |
 
 I0 is I_SCALE IL (IL/Ib)^(1/N_DAC) exp(VP/(N^2 UT (1 + N_BEND VP))), with
 Ib = 10 ib (32 + ib_code)/64 and VP on the string's linear law, offset by
