@@ -5,12 +5,13 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, band, data, modelfit
+import numpy
+
+from measure import MeasureError, data, modelfit
 from . import ngspice
 
 BENCH = Path(__file__).resolve().parent
@@ -48,10 +49,6 @@ PTAT = "0.25*(temper+273.15)/300.15"
 def diode_loads(nets):
     return [f"xload_{net} {net} {net} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"
             for net in nets]
-
-
-# vcasc feeds only NMOS cascode gates, so a deck without the transconductor leaves it open.
-VCASC_LOAD = "cvcasc vcasc 0 1p"
 
 
 def taps_deck(header_path, netlist):
@@ -115,7 +112,7 @@ def ccia_deck(header_path, netlist):
               "xlp dpair ap vgs 0 sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=10.2 as=10.2 pd=74.6 ps=74.6",
               "xln dpair an vgs 0 sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=10.2 as=10.2 pd=74.6 ps=74.6",
               "vdpair dpair 0 1.2", "vvgs vgs 0 0.35", "cwp ap 0 30f", "cwn an 0 30f"]
-    lines += diode_loads(["igs", "idt", "iif", "icmp"]) + [VCASC_LOAD]
+    lines += diode_loads(["igs", "idt", "iif", "icmp"])
     lines += [".control", "set noaskquit", "set numdgt=12", "op",
               f"let g_p = {CCIA_CONDUCTANCE.format(side='p')}",
               f"let g_n = {CCIA_CONDUCTANCE.format(side='n')}",
@@ -253,7 +250,7 @@ def fit_parameters(folder, temp_c, logs):
         frequencies, gain = pairs(Path(folder) / f"model_stage_{index}.txt", 1)
         tails.append(stage[f"stage_i0_{index}"])
         poles.append(modelfit.upper_edge(frequencies, gain, SIGNAL_HZ, f"stage band at {tails[-1]:.3g} A"))
-        gains.append(10 ** (float(numpy_interp(SIGNAL_HZ, frequencies, gain)) / 20))
+        gains.append(10 ** (float(log_interp(SIGNAL_HZ, frequencies, gain)) / 20))
         sweeps.append((frequencies, gain))
     found["K_STAGE"], found["STAGE_POWER"], found["I_SPEC_PAIR"] = modelfit.stage_law(tails, gains, BENCH_IL)
     figures["dtail_ratio"] = stage["dtail_0"] / (2 * BENCH_IL)
@@ -272,7 +269,7 @@ def fit_parameters(folder, temp_c, logs):
     ccia = needed(logs["ccia"], ["ota_100_re", "ota_100_im", "g_pseudo_p", "g_pseudo_n"], "ccia")
     open_loop, found["F_OTA"] = modelfit.single_pole(SIGNAL_HZ, ccia["ota_100_re"], ccia["ota_100_im"], "OTA gain")
     found["A0_DB"] = 20 * math.log10(open_loop)
-    closed = 10 ** (float(numpy_interp(SIGNAL_HZ, frequencies, gain)) / 20)
+    closed = 10 ** (float(log_interp(SIGNAL_HZ, frequencies, gain)) / 20)
     inverse_beta = modelfit.noise_gain(closed, C_IN / C_F, ccia["ota_100_re"], ccia["ota_100_im"], "input amplifier")
     found["C_OTA"] = C_F * inverse_beta - C_IN - C_F
     found["G_PSEUDO"] = (ccia["g_pseudo_p"] + ccia["g_pseudo_n"]) / 2
@@ -288,14 +285,13 @@ def fit_parameters(folder, temp_c, logs):
         raise MeasureError("the supply rejection runs need three frequencies each")
     rejection = [s - v for s, v in zip(signal, supply)]
     found["PSRR_DB"] = rejection[1]
-    fall = rejection[1] - rejection[2]
-    found["F_PSRR"] = PSRR_HZ * 10 / math.sqrt(10 ** (fall / 10) - 1) if fall > 0.1 else 1e9
+    found["F_PSRR"] = modelfit.rejection_zero(frequencies[1], rejection[1], frequencies[2], rejection[2])
     figures["ccia_gain_db"] = 20 * math.log10(closed)
     return found, figures, vptat
 
 
-def numpy_interp(x, xs, ys):
-    import numpy
+def log_interp(x, xs, ys):
+    """ys at x, interpolated in log frequency."""
     return numpy.interp(math.log(x), numpy.log(xs), ys)
 
 

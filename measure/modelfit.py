@@ -230,6 +230,24 @@ def noise_gain(closed, ideal, real, imaginary, what="feedback"):
     return -real + math.sqrt((magnitude * ideal / closed) ** 2 - imaginary ** 2)
 
 
+def rejection_zero(low_hz, low_db, high_hz, high_db, what="supply rejection"):
+    """The zero F of a rejection that falls as 1/sqrt(1 + (f/F)^2), from its values at two frequencies.
+
+    A rejection that does not fall gives 1e12 Hz. One that falls by the whole ratio of the two
+    frequencies or more cannot come from one zero, and fails.
+    """
+    if not 0 < low_hz < high_hz:
+        raise MeasureError(f"{what}: the two frequencies must be positive and rising")
+    ratio = 10 ** ((low_db - high_db) / 10)
+    span = (high_hz / low_hz) ** 2
+    if ratio <= 1 + 1e-6:
+        return 1e12
+    if ratio >= span:
+        raise MeasureError(f"{what}: falls {low_db - high_db:.3g} dB from {low_hz:g} to {high_hz:g} Hz, "
+                           "more than one zero gives")
+    return low_hz * math.sqrt((span - ratio) / (ratio - 1))
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------

@@ -173,6 +173,22 @@ class Noise(unittest.TestCase):
             modelfit.noise_law(frequencies[:5], densities[:5])
 
 
+class Rejection(unittest.TestCase):
+    def rejection(self, f, zero=5e3):
+        return 100 - 10 * math.log10(1 + (f / zero) ** 2)
+
+    def test_known_zero(self):
+        zero = modelfit.rejection_zero(1e3, self.rejection(1e3), 1e4, self.rejection(1e4))
+        self.assertAlmostEqual(zero / 5e3, 1.0, delta=1e-6)
+
+    def test_flat_and_too_steep(self):
+        self.assertEqual(modelfit.rejection_zero(1e3, 90.0, 1e4, 90.0), 1e12)
+        with self.assertRaises(MeasureError):
+            modelfit.rejection_zero(1e3, 90.0, 1e4, 69.0)
+        with self.assertRaises(MeasureError):
+            modelfit.rejection_zero(1e4, 90.0, 1e3, 80.0)
+
+
 class Worst(unittest.TestCase):
     def test_both_orders(self):
         model_db, channel_db = [40.0, 42.3, 44.0], [40.1, 42.0, 44.0]
