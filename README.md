@@ -65,7 +65,7 @@ and the project's own rows.
 | pm_cmfb | at least 45 deg | 62.3 deg | 64.5 deg | 61.0 deg | yes |
 | pm_servo | at least 45 deg | 80.7 deg | 93.7 deg | 80.7 deg | yes |
 | startup | at most 100 us | 67.8 us | 75.4 us | 62.3 us | yes |
-| model_gain, 16 codes, signoff sim on 90a6b76 (not in a CI run yet) | at most 0.5 dB | 0.029 dB | 0.048 dB | 0.094 dB | yes |
+| model_gain, 16 codes, signoff sim on f61ace7 (not in a CI run yet) | at most 0.5 dB | 0.029 dB | 0.048 dB | 0.094 dB | yes |
 | logic, reset and flow rows | see the specification | not built | | | |
 | ota_dc rows (own), every bench | at most 10 mV | 0.019 mV worst | 0.069 mV worst | 0.0002 mV worst | yes |
 | dc_path (own) | at most 1e13 ohm | 4.75e12 ohm | 2.24e12 ohm | 0.96e12 ohm | yes |
@@ -86,7 +86,8 @@ set is met, so expo_gm, gain_stage and ib_dac end with SIGNOFF PASS. The
 model_gain row was read with `signoff sim` at each corner and has not been
 through a CI run yet. In a copy with the circuit fault
 tests/faults/string_tap.patch, which wires tap 11 of the string to the
-node of tap 12, the model bench read 1.71 dB at tt (signoff sim, code 11).
+node of tap 12, the model bench read 1.70 to 1.71 dB at the three corners
+(signoff sim on bdd38fb, worst at code 11).
 The logic bench, the reset test, the synthesis and the flow are not
 built yet, and their rows and parts are listed in signoff/pending,
 which CI prints, so linexa ends with SIGNOFF OPEN and nothing of the
@@ -166,7 +167,7 @@ sweep of VP and five DAC codes on the transconductor, the input amplifier
 with its noise, the gain stage on its transconductor and bias at seven
 tails, and the channel's supply rejection at code 8. It then runs the model
 under Icarus and compares its gain at 100 Hz with the channel's .ac at all
-16 codes. One run took 67 to 82 s of CPU time on one thread at the three
+16 codes. One run took 75 to 90 s of CPU time on one thread at the three
 corners.
 
 `make records` (or `make records RECORD_CORNERS=tt`, with -j 2 at most)
