@@ -183,7 +183,7 @@ def servo_law(ratios, sweeps, reference_hz, what="servo"):
 
     Each sweep is (frequencies, gains in dB) at one tail ratio I0/(2 IL). The closed loop scales the
     gain by (1 + j f/pole) / (1 + T0 + j f/pole), which is fitted in dB to every point below a tenth of
-    the reference on a log grid of both values, refined once around the best pair.
+    the reference on a log grid of both values, refined twice around the best pair.
     """
     if len(ratios) != len(sweeps) or len(ratios) < 2:
         raise MeasureError(f"{what}: two sweeps or more are needed, one for each tail ratio")
@@ -204,7 +204,7 @@ def servo_law(ratios, sweeps, reference_hz, what="servo"):
         return float(numpy.sum((shaped - relative) ** 2))
 
     shares, poles = numpy.linspace(math.log(1e-2), math.log(1e2), 93), numpy.linspace(math.log(1e-7), math.log(1e1), 185)
-    for _ in range(2):
+    for _ in range(3):
         grid = [(residue(share, pole), share, pole) for share in shares for pole in poles]
         _, best_share, best_pole = min(grid)
         step_share, step_pole = shares[1] - shares[0], poles[1] - poles[0]
