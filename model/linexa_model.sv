@@ -23,8 +23,8 @@ module linexa_model #(
     parameter real C_LOAD        = 2.0e-12,     // F a side
     parameter real C_STAGE       = 7.3445e-13,  // F a side, stage's own
     parameter real POLE_I0       = 2.0184e-04,  // share of I0 / (2 IL) in the output conductance
-    parameter real SERVO_SHARE   = 0.826783,    // servo loop gain against I0 / (2 IL)
-    parameter real F_SERVO       = 1.3915e-03,  // Hz, servo filter pole
+    parameter real SERVO_SHARE   = 0.824303,    // servo loop gain against I0 / (2 IL)
+    parameter real F_SERVO       = 1.4027e-03,  // Hz, servo filter pole
 
     // input amplifier
     parameter real C_IN          = 30.0e-12,    // F
@@ -41,7 +41,7 @@ module linexa_model #(
 
     // supply rejection
     parameter real PSRR_DB       = 108.258,     // at 1 kHz
-    parameter real F_PSRR        = 6147.87,     // Hz, zero of the supply path
+    parameter real F_PSRR        = 6034.76,     // Hz, zero of the supply path
 
     // comparator and output
     parameter real COMP_RATIO    = 12.6,        // I0 against IL at the trip
