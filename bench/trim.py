@@ -16,6 +16,7 @@ WARM_UP = 8
 CLOCKS_PER_BIT = 8
 BITS = 6
 I0_MATCH_PCT = 0.1
+RESET_CODE = 32
 
 
 def header(path):
@@ -74,7 +75,8 @@ def search_deck(header_path, netlist):
 def hold_deck(header_path, netlist, code):
     """Deck 2: the same circuit and instance order with the found code held by fixed levels.
 
-    I0 and the OTA's DC level are read at the operating point that the .ac then uses.
+    I0 and the OTA's DC level are read at the operating point that the .ac then uses. The gain at
+    the reset code follows, from the same sample, for the gain error before calibration.
     """
     return "\n".join([
         "LINEXA trim, deck 2: gain at the held code",
@@ -89,6 +91,12 @@ def hold_deck(header_path, netlist, code):
         "ac lin 1 100 100",
         "let gain = db(v(outp) - v(outn)) - db(v(sp) - v(sn))",
         "echo \"gain_db = $&gain\"",
+        "destroy all",
+        f"alterparam ib_code = {RESET_CODE}",
+        "reset",
+        "ac lin 1 100 100",
+        "let untrimmed = db(v(outp) - v(outn)) - db(v(sp) - v(sn))",
+        "echo \"untrimmed_gain_db = $&untrimmed\"",
         ".endc", ".end"])
 
 
@@ -107,7 +115,7 @@ def main():
             raise ngspice.SimulationError(f"the search deck printed no {', '.join(missing)}")
         code = int(search["ib_code"])
         held = ngspice.values(ngspice.run(folder, "hold", hold_deck(header_path, netlist, code)))
-        missing = [name for name in ("gain_db", "i0_held_na", "ota_dc_mv") if name not in held]
+        missing = [name for name in ("gain_db", "untrimmed_gain_db", "i0_held_na", "ota_dc_mv") if name not in held]
         if missing:
             raise ngspice.SimulationError(f"the hold deck printed no {', '.join(missing)}")
     except ngspice.SimulationError as error:
@@ -115,9 +123,9 @@ def main():
         return 1
 
     wrong_edges = sum(int(search[f"edge_b{bit}"]) != edge for bit, edge in trial_edges().items())
-    wrong_edges += int(search["reset_code"]) != 32
+    wrong_edges += int(search["reset_code"]) != RESET_CODE
     match_pct = 100 * abs(held["i0_held_na"] / search["i0_held_na"] - 1)
-    for name, value in [("gain_db", held["gain_db"]), ("cal_cycles", search["cal_cycles"]), ("ib_code", code),
+    for name, value in [("gain_db", held["gain_db"]), ("untrimmed_gain_db", held["untrimmed_gain_db"]), ("cal_cycles", search["cal_cycles"]), ("ib_code", code),
                         ("cal_err", search["cal_err"]), ("port_order_errors", wrong_edges),
                         ("i0_match_pct", match_pct), ("ota_dc_mv", held["ota_dc_mv"])]:
         print(f"{name} = {value:.6g}")
