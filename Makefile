@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all channel check test cases layout pictures crossings $(BENCHES) clean
+.PHONY: all channel check test cases layout pictures crossings flow $(BENCHES) clean
 
 all: cosim layout
 
@@ -62,6 +62,12 @@ crossings: cosim layout
 	    $(SIGNOFF) sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	        --out build/crossings/$$bench || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Calibration logic through the stock OpenROAD flow, into build/flow
+# ------------------------------------------------------------------------------
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -8,7 +8,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import MeasureError, band, dac, data, expfit, law, loop, noise, runlog, settle, sinefit
+from . import MeasureError, band, dac, data, expfit, flow, law, loop, noise, runlog, settle, sinefit
 
 
 def expo(arguments):
@@ -83,6 +83,16 @@ def worst(arguments):
     return {arguments.name: law.worst(arguments.file, arguments.figures, arguments.lowest)}
 
 
+def routed(arguments):
+    corners = {}
+    for entry in arguments.corner:
+        name, _, folder = entry.partition("=")
+        if not name or not folder or name in corners:
+            raise MeasureError(f"a corner is a new NAME=FOLDER, not {entry}")
+        corners[name] = Path(folder)
+    return flow.figures(arguments.route_log, arguments.drc, corners)
+
+
 def solved(arguments):
     if not arguments.log:
         raise MeasureError("solved checks logs, and none was given with --log")
@@ -148,6 +158,12 @@ def main(argv=None):
     side.add_argument("--lowest", action="store_true")
     side.add_argument("--highest", action="store_true")
     command.set_defaults(run=worst)
+    command = commands.add_parser("flow", help="violations, slack and derates of the routed logic")
+    command.add_argument("--route-log", type=Path, required=True, help="the detailed router's log")
+    command.add_argument("--drc", type=Path, required=True, help="the detailed router's DRC report")
+    command.add_argument("--corner", action="append", default=[], metavar="NAME=FOLDER",
+                         help="timing reports of one library corner")
+    command.set_defaults(run=routed)
     arguments = parser.parse_args(argv)
     try:
         for log in arguments.log:

@@ -128,7 +128,8 @@ follows gain_set, and the clock may be stopped.
 
 The project needs these tools on the PATH: ngspice 45 with Verilator for
 d_cosim, Magic with the kit's sky130A set-up under PDK_ROOT, Python 3 with
-NumPy, GNU make, and `signoff`, the sign-off command
+NumPy, GNU make, OpenROAD, Yosys and KLayout with the OpenROAD flow scripts
+under FLOW_HOME, and `signoff`, the sign-off command
 that judges every figure against the locked limits in
 signoff/linexa.limits.toml. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -146,7 +147,8 @@ Two commands do all the set-up on a fresh machine.
 `make layout` draws the three blocks into build/layout, `make pictures`
 writes their pictures with KLayout's Python (`PYTHON_EXE=$PYTHON_EXE`), and
 `make crossings` runs one bench a block at the crossings of the ranges,
-outside CI. CI runs `.ci/run`, which installs what it needs and calls
+outside CI. `make flow` takes the calibration logic through the stock
+OpenROAD flow into build/flow, as the flow bench does in CI. CI runs `.ci/run`, which installs what it needs and calls
 `make test`.
 
 ## 4. Files
@@ -157,10 +159,11 @@ The repository is laid out as follows.
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the top level ip/linexa.spice |
 | rtl/ | Calibration logic and its d_cosim wrapper |
+| flow/ | The calibration logic's flow configuration, SDC and run script for the stock OpenROAD flow |
 | bench/ | The sign-off benches, their shared fixture, the command benches trim and loops, and the crossing corners |
 | bench/block/ | Block testbenches and mismatch budget benches run by hand with ngspice |
 | layout/ | One Magic script a drawn block |
-| measure/ | Figures computed from bench data (fits, noise, margins, settling) |
+| measure/ | Figures computed from bench data (fits, noise, margins, settling, routed timing) |
 | tests/ | Unit tests of measure/ and their inputs in tests/cases/ |
 | tools/ | Scripts that write the regular netlists, the d_cosim build and the layout pictures |
 | signoff/ | The channel's configuration, one configuration a drawn block, the locked limits and the pending list |
