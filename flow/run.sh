@@ -41,7 +41,8 @@ reports=$(setting REPORTS_DIR)
 # Timing at each library corner, one session each
 # ------------------------------------------------------------------------------
 # The routed database and the parasitics that the final report step (6_report)
-# extracted, with the committed SDC read afresh.
+# extracted, with the committed SDC read afresh. The platform's extraction
+# rules hold one RC corner, so both library corners take the same parasitics.
 names=$(setting CORNERS)
 corners=()
 for corner in $names; do
