@@ -194,7 +194,7 @@ def flow():
     for corner, values in corners.items():
         (folder / corner).mkdir(exist_ok=True)
         write_text = lambda name, text: (folder / corner / name).write_text(text)
-        write_text("slack.rpt", f"worst slack max {values['slack'][0]:.6f}\nworst slack min {values['slack'][1]:.6f}\n")
+        write_text("slack.rpt", f"{generated}\nworst slack max {values['slack'][0]:.6f}\nworst slack min {values['slack'][1]:.6f}\n")
         for side, stages, kind in (("late", late, "max"), ("early", early, "min")):
             write_text(f"{side}_plain.rpt", path(stages, (1, 1), kind))
             write_text(f"{side}_derated.rpt", path(stages, values[side], kind))
@@ -203,9 +203,8 @@ def flow():
     (folder / "late_other.rpt").write_text(path([stage if stage[0] != "_088_/Y" else ("_089_/Y",) + stage[1:] for stage in late], (1.05, 1.05), "max"))
     (folder / "late_short.rpt").write_text(path(late, (1.05, 1.05), "max").split("data arrival time")[0])
     (folder / "late_unrouted.rpt").write_text(path([stage if stage[3] != "net" else stage[:4] + (0.0,) for stage in late], (1, 1), "max"))
-    (folder / "slack_unconstrained.rpt").write_text("worst slack max INF\nworst slack min 0.5\n")
-    (folder / "slack_garbled.rpt").write_text("worst slack max 4.2.1\nworst slack min 0.5\n")
-    (folder / "slack_huge.rpt").write_text("worst slack max 1e+30\nworst slack min 0.5\n")
+    for name, value in (("unconstrained", "INF"), ("garbled", "4.2.1"), ("huge", "1e+30")):
+        (folder / f"slack_{name}.rpt").write_text(f"{generated}\nworst slack max {value}\nworst slack min 0.5\n")
 
     def route(counts, finished=True):
         lines = [generated, "[INFO DRT-0194] Start detail routing."]
@@ -219,7 +218,7 @@ def flow():
     def drc(count):
         entry = ["violation type: Short", "\tsrcs: net:_012_ net:_013_",
                  "\tbbox = ( 10.12, 20.4 ) - ( 10.26, 20.54 ) on Layer met1"]
-        return "\n".join(entry * count) + ("\n" if count else "")
+        return "\n".join([generated] + entry * count) + "\n"
 
     (folder / "route_clean.log").write_text(route([14, 28, 8, 0]))
     (folder / "route_dirty.log").write_text(route([14, 5, 2]))
