@@ -8,13 +8,27 @@ CONFIG  := signoff/linexa.toml
 CORNER  ?= tt
 JOBS    ?= 8
 BENCHES := trim span expo noise psrr power channel loops startup supply_square code_step
+DIGITAL := logic reset
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all channel check test cases layout pictures crossings $(BENCHES) clean
+.PHONY: all channel check test cases synth layout pictures crossings $(BENCHES) $(DIGITAL) clean
 
-all: cosim layout
+all: synth cosim layout
+
+# ------------------------------------------------------------------------------
+# Synthesis of the calibration logic to sky130_fd_sc_hd
+# ------------------------------------------------------------------------------
+LIBERTY       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SYNTH_NETLIST := build/synth/linexa_cal.v
+
+synth: $(SYNTH_NETLIST)
+
+$(SYNTH_NETLIST): rtl/linexa_cal.sv synth/linexa_cal.tcl
+	rm -f $@
+	mkdir -p $(@D)
+	LIBERTY=$(LIBERTY) NETLIST=$@ yosys -q -l $(@D)/yosys.log -c synth/linexa_cal.tcl > /dev/null
 
 include tools/cosim.mk
 
@@ -42,7 +56,7 @@ pictures: $(LAYOUTS)
 # ------------------------------------------------------------------------------
 # Main job: the whole channel at typical
 # ------------------------------------------------------------------------------
-channel: cosim layout
+channel: synth cosim layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
@@ -50,6 +64,10 @@ channel: cosim layout
 # ------------------------------------------------------------------------------
 $(filter-out channel,$(BENCHES)): cosim layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# The logic bench and the reset test have no corners
+$(DIGITAL): synth
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI, one bench a block
@@ -72,7 +90,7 @@ cases:
 check:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-test: check cosim layout
+test: check synth cosim layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -127,8 +127,9 @@ follows gain_set, and the clock may be stopped.
 ## 3. Set-up and use
 
 The project needs these tools on the PATH: ngspice 45 with Verilator for
-d_cosim, Magic with the kit's sky130A set-up under PDK_ROOT, Python 3 with
-NumPy, GNU make, and `signoff`, the sign-off command
+d_cosim, Yosys with its built-in read_slang, Icarus Verilog, Magic with the
+kit's sky130A set-up under PDK_ROOT, Python 3 with NumPy, GNU make, and
+`signoff`, the sign-off command
 that judges every figure against the locked limits in
 signoff/linexa.limits.toml. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -138,11 +139,13 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make channel` | Builds the calibration logic for d_cosim and runs the whole channel at typical: power-up, calibration (code and cycles), then the gain of a 20 uVpp 100 Hz tone |
+| `make channel` | Synthesises the calibration logic, builds its gates for d_cosim and runs the whole channel at typical: power-up, calibration (code and cycles), then the gain of a 20 uVpp 100 Hz tone |
 | `make test` | Runs the unit tests of the measurements, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `make BENCH CORNER=NAME` runs one bench at one corner (for example
 `make loops CORNER=ss_cold`), and `make check` runs the unit tests alone.
+`make synth` writes the gate-level netlist build/synth/linexa_cal.v, and
+`make cosim` builds it into build/cosim/linexa_cal.so for d_cosim.
 `make layout` draws the three blocks into build/layout, `make pictures`
 writes their pictures with KLayout's Python (`PYTHON_EXE=$PYTHON_EXE`), and
 `make crossings` runs one bench a block at the crossings of the ranges,
@@ -157,11 +160,12 @@ The repository is laid out as follows.
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the top level ip/linexa.spice |
 | rtl/ | Calibration logic and its d_cosim wrapper |
-| bench/ | The sign-off benches, their shared fixture, the command benches trim and loops, and the crossing corners |
+| synth/ | Yosys script that maps the calibration logic to sky130_fd_sc_hd |
+| bench/ | The sign-off benches, their shared fixture, the command benches trim and loops, the logic bench and reset test, and the crossing corners |
 | bench/block/ | Block testbenches and mismatch budget benches run by hand with ngspice |
 | layout/ | One Magic script a drawn block |
 | measure/ | Figures computed from bench data (fits, noise, margins, settling) |
-| tests/ | Unit tests of measure/ and their inputs in tests/cases/ |
+| tests/ | Unit tests of measure/ and the bench runners, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | tools/ | Scripts that write the regular netlists, the d_cosim build and the layout pictures |
 | signoff/ | The channel's configuration, one configuration a drawn block, the locked limits and the pending list |
 | doc/ | Design review, design notes and layout pictures |
