@@ -127,8 +127,9 @@ follows gain_set, and the clock may be stopped.
 ## 3. Set-up and use
 
 The project needs these tools on the PATH: ngspice 45 with Verilator for
-d_cosim, Yosys with its built-in read_slang, Icarus Verilog, Magic with the
-kit's sky130A set-up under PDK_ROOT, Python 3 with NumPy, GNU make, and
+d_cosim, Magic with the kit's sky130A set-up under PDK_ROOT, Python 3 with
+NumPy, GNU make, Yosys with its built-in read_slang, Icarus Verilog,
+OpenROAD and KLayout with the OpenROAD flow scripts under FLOW_HOME, and
 `signoff`, the sign-off command
 that judges every figure against the locked limits in
 signoff/linexa.limits.toml. Only `SIGNOFF PASS`, the last line of
@@ -149,7 +150,8 @@ Two commands do all the set-up on a fresh machine.
 `make layout` draws the three blocks into build/layout, `make pictures`
 writes their pictures with KLayout's Python (`PYTHON_EXE=$PYTHON_EXE`), and
 `make crossings` runs one bench a block at the crossings of the ranges,
-outside CI. CI runs `.ci/run`, which installs what it needs and calls
+outside CI. `make flow` takes the calibration logic through the stock
+OpenROAD flow into build/flow, as the flow bench does in CI. CI runs `.ci/run`, which installs what it needs and calls
 `make test`.
 
 ## 4. Files
@@ -161,10 +163,11 @@ The repository is laid out as follows.
 | ip/ | One SPICE subcircuit a block, and the top level ip/linexa.spice |
 | rtl/ | Calibration logic and its d_cosim wrapper |
 | synth/ | Yosys script that maps the calibration logic to sky130_fd_sc_hd |
+| flow/ | The calibration logic's flow configuration, SDC and run script for the stock OpenROAD flow |
 | bench/ | The sign-off benches, their shared fixture, the command benches trim and loops, the logic bench and reset test, and the crossing corners |
 | bench/block/ | Block testbenches and mismatch budget benches run by hand with ngspice |
 | layout/ | One Magic script a drawn block |
-| measure/ | Figures computed from bench data (fits, noise, margins, settling) |
+| measure/ | Figures computed from bench data (fits, noise, margins, settling, routed timing) |
 | tests/ | Unit tests of measure/ and the bench runners, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | tools/ | Scripts that write the regular netlists, the d_cosim build and the layout pictures |
 | signoff/ | The channel's configuration, one configuration a drawn block, the locked limits and the pending list |
