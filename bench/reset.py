@@ -11,8 +11,8 @@ from .icarus import ROOT, BenchError, counts, kit_cells, run_folder, simulate
 NETLIST = ROOT / "build/synth/linexa_cal.v"
 COPIES = 3
 
-# The kit's flops update through a UDP with no delay of its own, so a
-# chain of them races in Icarus unless UNIT_DELAY gives each a step.
+# UNIT_DELAY gives every flop of the kit 1 ns from clock to output, so no
+# two flops of the netlist can race on a shared edge.
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 
 
