@@ -19,8 +19,8 @@ QUARTER = CODES // 4
 def offsets():
     """One offset of I0 in dB for each seed 1 to DRAWS, one in each equal slice of LOW_DB to HIGH_DB.
 
-    The slices are wider than the DAC's reach of +4.2 and -2.4 dB about any untrimmed level within the
-    trim window, so the first and last draws end at the rails.
+    The range reaches well past the DAC's +4.2 and -2.4 dB about the model's untrimmed level, which is
+    about 1 dB low at typical, so the first and last draws end at the rails. span_failures checks that.
     """
     width = (HIGH_DB - LOW_DB) / DRAWS
     return [(seed, LOW_DB + (index + random.Random(seed).random()) * width)
