@@ -635,3 +635,53 @@ transient operating point, so no block needed mending and no crossing was
 added as a row. The gain stage's own bench (signoff/gain_stage.toml,
 extracted stage) read 16.07 dB at ff and 1.7 V against 15.85 to 16.19 dB.
 
+
+8. Calibration logic and flow
+-----------------------------
+
+8.1 Sequential UDPs in Verilator
+   Verilator 5.046 compiles the kit's Verilog cells, but it updates a
+   sequential UDP's output at once. The second synchroniser stage then took
+   the first stage's new value on the same edge, so the gates left reset one
+   edge early, and 20,000 random cycles against the RTL gave 18,255
+   mismatches. Icarus with the same cells gave none. The d_cosim library
+   therefore runs the netlist on cell models that Yosys writes from the
+   kit's Liberty functions, whose flip-flops update nonblocking (no mismatch
+   in either simulator). The reset test runs the kit's own cells in Icarus.
+
+8.2 Latch check after synthesis
+   A select for $*dlatch* misses $_DLATCH_P_, which is upper case after
+   synth, so a test latch reached the mapped netlist. The script also
+   selects t:$_DLATCH*.
+
+8.3 Isolation cells used as logic
+   abc mapped plain logic onto lpflow_isobufsrc. The lpflow_* and probe*
+   cells are now excluded in dfflibmap and abc.
+
+8.4 Tcl command clash
+   Under yosys -import, Tcl's own rename shadows Yosys's. Every command of
+   synth/linexa_cal.tcl is prefixed with yosys.
+
+8.5 Bound from gain_set to gain_code
+   A set_max_delay of 100 ns on the port-to-port path read -801 ns of slack,
+   because OpenSTA subtracts the output port's 900 ns delay from a max
+   delay. The bound is one period (1000 ns), which leaves the same 100 ns
+   as a clocked output.
+
+8.6 ABC's delay target
+   ORFS passes the SDC's -period to ABC as picoseconds, so the 1000 ns clock
+   would have set a 1 ps target. ABC_CLOCK_PERIOD_IN_PS is set to 1,000,000
+   and the logic is mapped for area.
+
+8.7 Net derate read below 5 %
+   The JSON path report prints four digits and OpenSTA's arrivals are
+   single precision, so the net derate read 4.997 %. The derate is measured
+   from the text report at nine digits. OpenSTA also holds 1.05 as
+   1.0499999523, so the figure is rounded to 0.01 %.
+
+8.8 Library corners of the flow
+   The kit has no view at 1.7 V or 1.9 V, so the flow takes the nearest
+   views outside the range, at 1.60 V and 1.95 V. On the routed logic at
+   1.60 V the -40 C view gave longer register paths than the 100 C view
+   (3.46 against 3.19 ns), and at 1.95 V less hold slack (0.115 against
+   0.129 ns), so the cold views were taken for both corners.
