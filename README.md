@@ -66,7 +66,7 @@ and the project's own rows.
 | pm_servo | at least 45 deg | 80.7 deg | 93.7 deg | 80.7 deg | yes |
 | startup | at most 100 us | 67.8 us | 75.4 us | 62.3 us | yes |
 | model_gain, 16 codes, signoff sim on f61ace7 (not in a CI run yet) | at most 0.5 dB | 0.029 dB | 0.048 dB | 0.094 dB | yes |
-| logic, reset and flow rows | see the specification | not built | | | |
+| logic, reset and flow rows | see the specification | not in this table yet | | | |
 | ota_dc rows (own), every bench | at most 10 mV | 0.019 mV worst | 0.069 mV worst | 0.0002 mV worst | yes |
 | dc_path (own) | at most 1e13 ohm | 4.75e12 ohm | 2.24e12 ohm | 0.96e12 ohm | yes |
 | band_edge (own) | at most 1 Hz | 0.12 Hz | 0.21 Hz | 0.66 Hz | yes |
@@ -88,10 +88,9 @@ through a CI run yet. In a copy with the circuit fault
 tests/faults/string_tap.patch, which wires tap 11 of the string to the
 node of tap 12, the model bench read 1.70 to 1.71 dB at the three corners
 (signoff sim on bdd38fb, worst at code 11).
-The logic bench, the reset test, the synthesis and the flow are not
-built yet, and their rows and parts are listed in signoff/pending,
-which CI prints, so linexa ends with SIGNOFF OPEN and nothing of the
-channel as a whole is signed off yet.
+The logic, reset and flow rows have no figures in this table yet. What
+is not built stands in signoff/pending, which CI prints, and while it
+lists anything linexa ends with SIGNOFF OPEN.
 
 The code_step row meets its limit on its own four samples, but a run of
 eight other samples at tt (signoff sim with seed 2, before the DAC's
@@ -185,9 +184,10 @@ model's one.
 ## 4. Set-up and use
 
 The project needs these tools on the PATH: ngspice 45 with Verilator for
-d_cosim, Icarus Verilog for the model bench, Magic with the kit's sky130A
-set-up under PDK_ROOT, Python 3 with NumPy, GNU make, and `signoff`, the
-sign-off command
+d_cosim, Magic with the kit's sky130A set-up under PDK_ROOT, Python 3 with
+NumPy, GNU make, Yosys with its built-in read_slang, Icarus Verilog (also
+for the model bench), OpenROAD and KLayout with the OpenROAD flow scripts
+under FLOW_HOME, and `signoff`, the sign-off command
 that judges every figure against the locked limits in
 signoff/linexa.limits.toml. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -197,17 +197,21 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make channel` | Builds the calibration logic for d_cosim and runs the whole channel at typical: power-up, calibration (code and cycles), then the gain of a 20 uVpp 100 Hz tone |
+| `make channel` | Synthesises the calibration logic, builds its gates for d_cosim and runs the whole channel at typical: power-up, calibration (code and cycles), then the gain of a 20 uVpp 100 Hz tone |
 | `make test` | Runs the unit tests of the measurements, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `make BENCH CORNER=NAME` runs one bench at one corner (for example
 `make loops CORNER=ss_cold`), and `make check` runs the unit tests alone.
+`make synth` writes the gate-level netlist build/synth/linexa_cal.v, and
+`make cosim` builds it into build/cosim/linexa_cal.so for d_cosim.
 `make layout` draws the three blocks into build/layout, `make pictures`
 writes their pictures with KLayout's Python (`PYTHON_EXE=$PYTHON_EXE`), and
 `make crossings` runs one bench a block at the crossings of the ranges,
-outside CI. The record pictures need matplotlib, which CI does not
-install (`python3 -m pip install matplotlib`, then `make plots`). CI runs
-`.ci/run`, which installs what it needs and calls `make test`.
+outside CI. `make flow` takes the calibration logic through the stock
+OpenROAD flow into build/flow, as the flow bench does in CI. The record
+pictures need matplotlib, which CI does not install (`python3 -m pip
+install matplotlib`, then `make plots`). CI runs `.ci/run`, which installs
+what it needs and calls `make test`.
 
 ## 5. Files
 
@@ -218,11 +222,13 @@ The repository is laid out as follows.
 | ip/ | One SPICE subcircuit a block, and the top level ip/linexa.spice |
 | rtl/ | Calibration logic and its d_cosim wrapper |
 | model/ | Real-number model of the channel |
-| bench/ | The sign-off benches, their shared fixture, the command benches trim, loops and model, the records bench and the crossing corners |
+| synth/ | Yosys script that maps the calibration logic to sky130_fd_sc_hd |
+| flow/ | The calibration logic's flow configuration, SDC and run script for the stock OpenROAD flow |
+| bench/ | The sign-off benches, their shared fixture, the command benches trim, loops and model, the logic bench and reset test, the records benches and the crossing corners |
 | bench/block/ | Block testbenches and mismatch budget benches run by hand with ngspice |
 | layout/ | One Magic script a drawn block |
-| measure/ | Figures computed from bench data (fits, noise, margins, settling) |
-| tests/ | Unit tests of measure/ and their inputs in tests/cases/ |
+| measure/ | Figures computed from bench data (fits, noise, margins, settling, routed timing, model parameters) |
+| tests/ | Unit tests of measure/ and the bench runners, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | tools/ | Scripts that write the regular netlists, the d_cosim build, the layout pictures and the model records |
 | signoff/ | The channel's configuration, one configuration a drawn block, the locked limits and the pending list |
 | doc/ | Design review, design notes, layout pictures, model pictures and doc/records, the model records |
