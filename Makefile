@@ -2,6 +2,7 @@
 # Makefile -- LINEXA builds, benches and tests
 # ==============================================================================
 SIGNOFF ?= signoff
+comma   := ,
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CONFIG  := signoff/linexa.toml
@@ -13,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all channel check test cases synth layout pictures crossings flow records plots $(BENCHES) $(DIGITAL) clean
+.PHONY: all channel check test cases synth layout pictures crossings flow records plots datasheet-records $(BENCHES) $(DIGITAL) clean
 
 all: synth cosim layout
 
@@ -101,6 +102,21 @@ records: $(addprefix records-,$(RECORD_CORNERS))
 records-%: layout
 	mkdir -p build/records
 	-$(SIGNOFF) sim bench/records.toml records --corner $* --samples 0 --out build/records/$* > build/records/$*.log 2>&1
+
+# Power by block and compression for the datasheet, outside CI. The
+# compression bench runs about 19 CPU minutes a corner.
+SHEET_RECORDS      := power_split compression
+SHEET_CORNERS      := tt ss_cold ff_hot
+ABOUT_power_split  := supply power of each block at code 15, calibration idle
+ABOUT_compression  := input peak of a 0.1 dB gain change at codes 0, 8 and 15, DAC at code 32
+NETLIST_KIND       := expo_gm, ib_dac and gain_stage extracted (capacitance only), the other blocks as schematics
+
+datasheet-records: $(addprefix record-,$(SHEET_RECORDS))
+
+record-%: layout
+	$(SIGNOFF) sim bench/records.toml $* --corner $(subst $(eval) ,$(comma),$(SHEET_CORNERS)) --samples 0 -j 3 --out build/records/$*
+	$(PYTHON) tools/bench_record.py $* $(addprefix build/records/$*/spec/$*/,$(SHEET_CORNERS)) --about "$(ABOUT_$*)" \
+	    --source "signoff sim bench/records.toml $* on commit $$(git rev-parse --short HEAD); $(NETLIST_KIND)" --out doc/records/$*.txt
 
 # Pictures of the records, drawn with matplotlib
 plots:
