@@ -677,7 +677,11 @@ extracted stage) read 16.07 dB at ff and 1.7 V against 15.85 to 16.19 dB.
    The JSON path report prints four digits and OpenSTA's arrivals are
    single precision, so the net derate read 4.997 %. The derate is measured
    from the text report at nine digits. OpenSTA also holds 1.05 as
-   1.0499999523, so the figure is rounded to 0.01 %.
+   1.0499999523, so the figure was rounded to 0.01 %. Once the flow placed
+   the project's own netlist, the early net derate at the slow corner read
+   4.994 %, on three nets of 1.4 ps in all, where each stage's delay is the
+   difference of two single-precision arrivals near 1 ns. That limits the
+   figure to some 0.03 % on this small die, so it is now given to 0.1 %.
 
 8.8 Library corners of the flow
    The kit has no view at 1.7 V or 1.9 V, so the flow takes the nearest

@@ -15,6 +15,10 @@ export VERILOG_FILES       = $(PROJECT)/rtl/linexa_cal.sv
 export SYNTH_HDL_FRONTEND  = slang
 export SDC_FILE            = $(FLOW_DESIGN)/linexa_cal.sdc
 
+# The flow places the netlist that make synth writes, the same gates that run
+# through d_cosim and in the reset test, so it does not synthesise again.
+export SYNTH_NETLIST_FILES = $(PROJECT)/build/synth/linexa_cal.v
+
 # ORFS takes ABC's target from the SDC's -period as picoseconds, and the SDC
 # is in nanoseconds. At 1 MHz the logic is mapped for area.
 export ABC_CLOCK_PERIOD_IN_PS = 1000000

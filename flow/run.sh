@@ -29,6 +29,7 @@ fail() {
 # ------------------------------------------------------------------------------
 # Flow
 # ------------------------------------------------------------------------------
+make -C "$project" --no-print-directory synth > /dev/null || { echo "error: make synth failed" >&2; exit 1; }
 rm -rf "$out/orfs" "$out/timing"
 mkdir -p "$out/orfs" "$out/timing"
 orfs finish > "$out/flow.log" 2>&1 || fail "the flow" "$out/flow.log"

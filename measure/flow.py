@@ -133,11 +133,13 @@ def figures(route_log, drc_report, corners):
         found[f"setup_slack_{corner}_ns"] = worst_slack(slack, "max")
         found[f"hold_slack_{corner}_ns"] = worst_slack(slack, "min")
         # The derate factors are single precision (1.05 is held as 1.0499999523) and so are the
-        # arrivals, which moves a net sum of a few picoseconds by some 0.005 %.
+        # arrivals, about 1e-7 ns at 1 ns. A stage's delay is a difference of two arrivals, so a
+        # net sum of about 1 ps on this small die is good to some 0.03 %, and the derates are
+        # given to 0.1 %.
         for side in ("late", "early"):
             measured = derates(read(folder / f"{side}_derated.rpt"), read(folder / f"{side}_plain.rpt"), side)
             for kind, value in measured.items():
-                found[f"derate_{side}_{kind}_{corner}_pct"] = round(value, 2)
+                found[f"derate_{side}_{kind}_{corner}_pct"] = round(value, 1)
                 least = min(least, value)
-    found["derate_pct"] = round(least, 2)
+    found["derate_pct"] = round(least, 1)
     return found
