@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all channel check test cases synth layout pictures crossings flow records plots datasheet-records $(BENCHES) $(DIGITAL) clean
+.PHONY: all channel check test cases synth layout pictures crossings flow records plots datasheet-records trim-record $(BENCHES) $(DIGITAL) clean
 
 all: synth cosim layout
 
@@ -117,6 +117,12 @@ record-%: layout
 	$(SIGNOFF) sim bench/records.toml $* --corner $(subst $(eval) ,$(comma),$(SHEET_CORNERS)) --samples 0 -j 3 --out build/records/$*
 	$(PYTHON) tools/bench_record.py $* $(addprefix build/records/$*/spec/$*/,$(SHEET_CORNERS)) --about "$(ABOUT_$*)" \
 	    --source "signoff sim bench/records.toml $* on commit $$(git rev-parse --short HEAD); $(NETLIST_KIND)" --out doc/records/$*.txt
+
+# Gain before and after calibration, from the trim runs of the last
+# signoff run of the channel (make test)
+trim-record:
+	$(PYTHON) tools/plot_trim.py build/signoff/linexa/spec/trim --table doc/records/trim.txt --picture doc/trim.png \
+	    --source "signoff run signoff/linexa.toml on commit $$(git rev-parse --short HEAD); $(NETLIST_KIND)"
 
 # Pictures of the records, drawn with matplotlib
 plots:
