@@ -689,3 +689,72 @@ extracted stage) read 16.07 dB at ff and 1.7 V against 15.85 to 16.19 dB.
    1.60 V the -40 C view gave longer register paths than the 100 C view
    (3.46 against 3.19 ns), and at 1.95 V less hold slack (0.115 against
    0.129 ns), so the cold views were taken for both corners.
+
+9. Model
+--------
+
+9.1 Attempts at the model's agreement
+   The model bench's worst gain error over the 16 codes at tt moved as
+   below, each step on the same bench (signoff sim, no mismatch).
+
+   ====  =========================================================  ==========
+   Step  Change                                                     Worst, dB
+   ====  =========================================================  ==========
+   1     Pure exponential, stage on ideal 2IL and tail sources       0.541
+   2     Stage on the bias block's IL copies, at the CCIA's level    0.258
+   3     n^2 that grows with VP (N_BEND)                             0.157
+   4     Stage fed from the real transconductor tail                 0.028
+   5     Complex single-pole OTA in place of a magnitude-only gain   0.0285
+   ====  =========================================================  ==========
+
+   Step 5 left the error unchanged but moved the fitted OTA input
+   capacitance from -7.96 pF to 1.40 pF. After step 4, ss_cold read
+   0.048 dB and ff_hot 0.093 dB.
+
+9.2 Bias copy of 2IL
+   The bias block's copy that feeds the diode tail carries 6.7 % more than
+   2IL at tt (6.0 % at ss_cold, 7.5 % at ff_hot), so a stage fitted on an
+   ideal 2IL read about 0.4 dB high. The stage deck takes dtail and ibias
+   from the bias block.
+
+9.3 Stage gain against its tail's driver
+   At code 0 the stage reads 0.12 dB more gain on an ideal tail source than
+   on M3 through its cascode, at the same I0 and operating point, and the
+   difference is gone by code 8. The stage is fitted on the real tail. The
+   cause was not analysed.
+
+9.4 Stage ratio against I0
+   The stage's gain against I0/(2IL) falls about 0.13 dB an octave at low
+   tails, which the inversion-coefficient factor alone cannot follow.
+   STAGE_POWER (about 0.988) takes it, and the fit's residue is 0.01 dB.
+
+9.5 OTA gain at 100 Hz
+   The OTA's open-loop pole is near 98 Hz, so its gain lags about 45 deg at
+   the 100 Hz reference. A magnitude-only finite-gain formula fitted a
+   negative input capacitance. The model closes the loop with a complex
+   single-pole OTA.
+
+9.6 Servo at low tails
+   At ss_cold and low codes the servo's loop gain is below one, so the gain
+   never falls 3 dB and a plain high-pass fit stopped. The servo is a shelf
+   with loop gain SERVO_SHARE I0/(2IL).
+
+9.7 Control-language traps
+   In ngspice, $&vec[i] inside echo fails and a one-point .ac vector cannot
+   be indexed. The bench copies each value to a scalar with let first.
+
+9.8 Step scatter at ff_hot
+   At ff_hot the channel's step between neighbouring codes scatters between
+   1.79 and 2.05 dB while the taps are smooth to 0.13 mV, and this sets the
+   worst model error of 0.094 dB at code 6. The cause was not analysed.
+
+9.9 Supply rejection above 10 kHz
+   The model's supply path has one zero, and above 10 kHz the transistors
+   fall faster (78.6 dB against the model's 84 dB at 100 kHz, tt). This is
+   recorded in doc/records/psrr_*.txt and not fixed.
+
+9.10 Parameter overrides in Icarus and Verilator
+   iverilog -P on a parameter below the root module is ignored without a
+   message, and Verilator's -G reaches only the top. The model bench
+   declares the parameters on its own root module and fails when any value
+   read back differs.

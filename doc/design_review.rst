@@ -92,14 +92,14 @@ the README's table of results.
        later gain_set.
      - minor
      - gain_code follows gain_set through a mux on done.
-     - not covered yet: the block bench of cur_comp holds gain_set at 10
-       and only shows gain_code taking it at done, and the logic bench that
-       changes gain_set with the clock stopped is not built yet
+     - logic (logic_failures), which sweeps gain_set with the clock stopped
+       after done and checks gain_code after each change
    * - DR-11
      - A stuck comparator rails the code and still raises done.
      - minor
      - cal_err rises with done when the code ends at 0 or 63.
-     - trim (cal_err_clear row); the logic bench is not built yet
+     - trim (cal_err_clear row); logic (logic_failures), with the
+       comparator stuck at either level
    * - DR-12
      - An auto-zeroed inverter left at its trip point draws tens of uA.
      - minor
@@ -239,8 +239,9 @@ results.
      - A two-flop reset synchroniser, asserted at once and released on
        clk, so every flop leaves reset on one edge; done now rises 59
        clocks after rst_n.
-     - cal_cycles and port_order (trim); the logic bench that releases
-       reset at a clock edge is not built yet
+     - cal_cycles and port_order (trim); logic (logic_failures), which
+       releases reset exactly at an edge in both orders and between edges;
+       reset (reset_unknowns), which releases it at an edge on the gates
    * - DR-22
      - Four lines of the review, the notes, a comment and the pending
        list said what was not measured or run.
@@ -310,7 +311,9 @@ the same form.
        and 10 us steps for the 100 Hz tones, each checked against the
        earlier figure (design notes 5.8, 5.9). With the larger DAC units
        CI took 32.4 minutes, and step caps on the startup and trim
-       transients brought it to 25.1 to 25.9 minutes.
+       transients brought it to 25.1 to 25.9 minutes. With the model,
+       logic, reset and flow benches and two more faults it took 28.1
+       minutes on commit e4ba7d7.
      - CI wall and CPU time in the README
    * - SR-6
      - At tt mismatch sample 6, gain code 9, the span bench found no
@@ -323,3 +326,60 @@ the same form.
        every solve. Their sinks now carry about 6 pA (design notes 3.15).
      - span bench with ten samples at three corners; rows span, step_min,
        step_max, ota_dc_span and trim_window
+
+5. Findings on the model, the logic and the datasheet
+-----------------------------------------------------
+
+Building the model, the synthesised logic with its flow and the datasheet's
+records showed the findings below, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-7
+     - A 100 Hz tone moves the gain by 0.1 dB at 32 uV peak at code 8 and
+       7 uV at code 15 (tt). Above code 0 the stage's tail I0 exceeds the
+       diodes' 2IL, so the diode load runs out of current first and its
+       logarithmic law raises the gain before the output clips. The
+       stage's linear output is about 18 mV peak at code 8, which an ECG
+       signal exceeds.
+     - serious
+     - Not fixed. The limit is the gm-ratio stage that the specification
+       names, and no row bounds it. Degenerating the pair and the diodes
+       in equal ratio would widen the range at the cost of the gain law's
+       accuracy. The datasheet gives the levels (section 6).
+     - compression bench, outside CI (doc/records/compression.txt)
+   * - SR-8
+     - Verilator 5.046 compiles the kit's Verilog cells but updates a
+       sequential UDP at once, so the gate-level synchroniser left reset an
+       edge early and 18,255 of 20,000 random cycles differed from the RTL.
+     - serious
+     - d_cosim runs the synthesised netlist on cell models that Yosys
+       writes from the kit's Liberty functions (design notes 8.1). The
+       reset test runs the kit's own cells in Icarus.
+     - trim and channel benches on the gates, reset (reset_unknowns)
+   * - SR-9
+     - The net derate read 4.994 % where the SDC sets 5 %, because each
+       stage's delay is a difference of single-precision arrivals and the
+       nets of this die total about 1.4 ps.
+     - minor
+     - The derates are given to 0.1 % (design notes 8.7).
+     - flow (derate)
+   * - SR-10
+     - The model's first cut missed the transistors by 0.54 dB at code 0,
+       with a pure exponential and the stage fitted on ideal 2IL and tail
+       sources. The bias block's 2IL copy runs 6 to 7.5 % high, and at
+       code 0 the stage reads 0.12 dB more gain on an ideal tail source
+       than on M3 through its cascode, for a cause not analysed.
+     - minor
+     - The stage is fitted on the bias block's copies and the real tail,
+       and n^2 may grow with VP. The worst error is 0.03 to 0.09 dB
+       (design notes 9).
+     - model (model_gain) at three corners, string_tap fault
+

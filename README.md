@@ -45,8 +45,10 @@ from each drawn block's own configuration on its extracted layout. Rows with
 samples ran with mismatch at fixed seeds, and a range gives the least and
 greatest value over the samples.
 
-The table lists every row of the specification that the design has built,
-and the project's own rows.
+The table lists every row of the specification and the project's own rows.
+doc/datasheet.rst gives the same figures as a datasheet, with the gain
+error before calibration, the compression levels, the noise breakdown and
+the power of each block.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
@@ -65,8 +67,12 @@ and the project's own rows.
 | pm_cmfb | at least 45 deg | 62.3 deg | 64.5 deg | 61.0 deg | yes |
 | pm_servo | at least 45 deg | 80.7 deg | 93.7 deg | 80.7 deg | yes |
 | startup | at most 100 us | 67.8 us | 75.4 us | 62.3 us | yes |
-| model_gain, 16 codes, signoff sim on f61ace7 (not in a CI run yet) | at most 0.5 dB | 0.029 dB | 0.048 dB | 0.094 dB | yes |
-| logic, reset and flow rows | see the specification | not in this table yet | | | |
+| model_gain, model against transistors, worst of 16 codes | at most 0.5 dB | 0.029 dB | 0.048 dB | 0.094 dB | yes |
+| logic_failures, logic_checks (logic bench, RTL around the model) | 0 failures, at least 100 checks | 0 of 28,363 | | | yes |
+| reset_unknowns (Icarus, synthesised netlist, kit cells) | 0 bits | 0 | | | yes |
+| route_violations, derate (stock OpenROAD flow) | 0, at least 5 % | 0, 5.0 % | | | yes |
+| setup_slow, hold_slow (ss -40 C 1.60 V) | at least 0 ns | 47.78, 0.604 ns | | | yes |
+| setup_fast, hold_fast (ff -40 C 1.95 V) | at least 0 ns | 49.42, 0.112 ns | | | yes |
 | ota_dc rows (own), every bench | at most 10 mV | 0.019 mV worst | 0.069 mV worst | 0.0002 mV worst | yes |
 | dc_path (own) | at most 1e13 ohm | 4.75e12 ohm | 2.24e12 ohm | 0.96e12 ohm | yes |
 | band_edge (own) | at most 1 Hz | 0.12 Hz | 0.21 Hz | 0.66 Hz | yes |
@@ -79,32 +85,27 @@ and the project's own rows.
 | ib_dac: dac_settle | at most 0.5 % | 0.29 % | 0.27 % | 0.29 % | yes |
 
 The three drawn blocks pass DRC, LVS and extraction in their own
-configurations. The layout fault tests/faults/expo_well_contact.patch is
-caught by LVS, and the circuit fault tests/faults/ota_comp_cap.patch by
-pm_cmfb. Every row of the specification that the channel's transistors
-set is met, so expo_gm, gain_stage and ib_dac end with SIGNOFF PASS. The
-model_gain row was read with `signoff sim` at each corner and has not been
-through a CI run yet. In a copy with the circuit fault
-tests/faults/string_tap.patch, which wires tap 11 of the string to the
-node of tap 12, the model bench read 1.70 to 1.71 dB at the three corners
-(signoff sim on bdd38fb, worst at code 11).
-The logic, reset and flow rows have no figures in this table yet. What
-is not built stands in signoff/pending, which CI prints, and while it
-lists anything linexa ends with SIGNOFF OPEN.
+configurations. Four planted faults are caught: the layout fault
+tests/faults/expo_well_contact.patch by LVS, the circuit fault
+tests/faults/ota_comp_cap.patch by pm_cmfb (4.18 deg), the wrong string tap
+tests/faults/string_tap.patch by model_gain (1.71 dB) and the logic fault
+tests/faults/cal_trial_kept.patch by logic_failures (1,543 failed checks).
+Every row is met, signoff/pending lists nothing, and all four
+configurations, expo_gm, gain_stage, ib_dac and linexa, end with SIGNOFF
+PASS.
 
 The code_step row meets its limit on its own four samples, but a run of
 eight other samples at tt (signoff sim with seed 2, before the DAC's
 units were enlarged) read up to 0.33 dB with two of eight outside, so its
-margin is thin (doc/design_notes.rst, 3.9).
+margin is thin (doc/design_notes.rst, 3.9). No row bounds the channel's
+linearity, and the datasheet's section 6 gives its compression levels.
 
-The last run of `.ci/run`, on commit ff0d3ef, took 1551 s (25.9 minutes)
-of wall time for `make test` on 8 cores, with 185.4 minutes of user and
-2.1 minutes of system CPU time. A run on b63c71b, with the same devices
-and drawn geometry, gave the same figures in 1508 s. The run before that,
-without step caps on the startup and trim transients, took 1942 s
-(doc/design_notes.rst, 5.9). Of the channel's bench runs, the trim
-bench's 30 searches take 47 % of the time and the span bench's 30 runs
-26 %.
+The last run of `.ci/run`, on commit e4ba7d7, took 1685 s (28.1 minutes)
+of wall time for `make test` on 8 cores, with 195.6 minutes of user and
+2.6 minutes of system CPU time. The channel's configuration took 1422 s
+for its rows and 155 s for its three faults. The run before the model,
+logic, reset and flow benches were added (commit ff0d3ef) took 1551 s on
+the same analog design, and every analog figure is unchanged.
 
 ## 2. Operation
 
@@ -210,8 +211,14 @@ writes their pictures with KLayout's Python (`PYTHON_EXE=$PYTHON_EXE`), and
 outside CI. `make flow` takes the calibration logic through the stock
 OpenROAD flow into build/flow, as the flow bench does in CI. The record
 pictures need matplotlib, which CI does not install (`python3 -m pip
-install matplotlib`, then `make plots`). CI runs `.ci/run`, which installs
-what it needs and calls `make test`.
+install matplotlib`, then `make plots`). Three more targets write the
+datasheet's records outside CI: `make datasheet-records` runs the power
+split and compression benches at the three corners (the compression bench
+takes about 19 CPU minutes a corner), and after a `make test`,
+`make trim-record` writes the gain before and after calibration of its trim
+runs (doc/records/trim.txt, doc/trim.png) and `make logic-power` the routed
+logic's power (doc/records/logic_power.txt). CI runs `.ci/run`, which
+installs what it needs and calls `make test`.
 
 ## 5. Files
 
@@ -229,6 +236,6 @@ The repository is laid out as follows.
 | layout/ | One Magic script a drawn block |
 | measure/ | Figures computed from bench data (fits, noise, margins, settling, routed timing, model parameters) |
 | tests/ | Unit tests of measure/ and the bench runners, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| tools/ | Scripts that write the regular netlists, the d_cosim build, the layout pictures and the model records |
+| tools/ | Scripts that write the regular netlists, the d_cosim build, the layout pictures, the records and their pictures |
 | signoff/ | The channel's configuration, one configuration a drawn block, the locked limits and the pending list |
-| doc/ | Design review, design notes, layout pictures, model pictures and doc/records, the model records |
+| doc/ | Datasheet, design review, design notes, layout and record pictures, and doc/records, the recorded runs behind the datasheet |
