@@ -72,12 +72,12 @@ cal_err               out        Calibration ended at a rail of the DAC
    Edges       Action
    ==========  ===============================================================
    1 to 8      Warm-up slot: cal rises, comparator in auto-zero
-   9 to 56     Six bit slots of 8 edges, MSB first. Each slot sets its trial
-               bit at its first edge, ends the auto-zero at its 4th and
-               samples comp at its 8th. The next slot's first edge writes
-               the decision.
-   56          done rises, cal and settle fall, cal_err rises if the code is
-               0 or 63
+   9 to 56     Six bit slots of 8 edges, MSB first. Each slot ends the
+               auto-zero at its 4th edge and samples comp at its 8th. The
+               next slot's first edge writes the decision and sets the next
+               trial bit. The MSB's trial is the reset code 32.
+   57          The last decision is written, done rises, cal and settle
+               fall, and cal_err rises if the code is 0 or 63
    ==========  ===============================================================
 
    done rises at the 59th clock edge after rst_n rises. After done the
@@ -121,8 +121,9 @@ The table below gives every row of the specification at the three sign-off
 corners: tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and
 capacitors high) and ff_hot (fast, 1.9 V, 70 C, both low). Every figure
 comes from one CI run (.ci/run on a clean clone of commit e4ba7d7, make
-test). The channel's benches simulate expo_gm, ib_dac and gain_stage from their extracted layouts (capacitance only) and
-the other blocks as schematics with estimated wire loads. Rows with
+test). The channel's benches simulate expo_gm, ib_dac and gain_stage from
+their extracted layouts (capacitance only) and the other blocks as
+schematics with estimated wire loads. Rows with
 samples ran with fixed-seed mismatch, and a range gives the least and
 greatest value over the samples.
 
@@ -141,7 +142,7 @@ greatest value over the samples.
      - 55.83 to 56.24 dB
      - 55.80 to 56.26 dB
      - 55.84 to 56.28 dB
-     - drawn core
+     - drawn core, gates
    * - cal_cycles, clocks from reset release to done, 10 samples
      - at most 64
      - 59
@@ -256,8 +257,8 @@ bit first set at its own trial clock with cal_err low.
 The trim bench runs the calibration through d_cosim on the transistors of
 each mismatch sample, then reads the gain at code 8 by .ac at the found
 DAC code and again at the reset code 32 on the same sample. The table
-below gives both against 56 dB (CI run of commit e4ba7d7, ten samples a corner,
-doc/records/trim.txt), and doc/trim.png shows every sample.
+below gives both against 56 dB (CI run of commit e4ba7d7, ten samples a
+corner, doc/records/trim.txt), and doc/trim.png shows every sample.
 
 =======  =========================  =========================  ===========
 Corner   Before calibration         After calibration          DAC codes
@@ -276,8 +277,9 @@ The gm-ratio stage is linear only while the diode load's differential
 current stays well below its 2IL tail. Above code 0 the input pair's tail
 I0 exceeds 2IL, so the diodes run out of current first, and their
 logarithmic law makes the gain rise before the output clips. At code 0
-I0 equals 2IL, the pair's compression and the diodes' expansion cancel,
-and the input amplifier sets the limit. The table below gives the input
+I0 is near 2IL, the pair's compression and the diodes' expansion nearly
+cancel, and the gain falls first, at ten times the input of code 8. Which
+block sets that limit was not traced. The table below gives the input
 peak (differential) at which the gain of a 100 Hz tone moves 0.1 dB from
 its small-signal value, and the direction of the change. The tone rises in
 steps of 2 through the channel with the DAC at its reset code (compression
@@ -302,8 +304,8 @@ section 13.
 --------
 
 The input-referred noise from 1 Hz to 1 kHz at code 15 is estimated from
-.noise at tt and at slow 70 C (CI run of commit e4ba7d7). The kit's models leave the
-pseudo-resistors silent in .noise, so the noise bench adds their 4kT G
+.noise at tt and at slow 70 C (CI run of commit e4ba7d7). The kit's
+models leave the pseudo-resistors silent in .noise, so the noise bench adds their 4kT G
 referred through Cin. The table below splits the total by device group,
 as the noise bench prints it.
 
@@ -348,10 +350,11 @@ ff_hot   0.624, 0.623, 0.671   8.79, 8.79, 8.75      38.62, 54.27, 67.42
 =======  ====================  ====================  ====================
 
 The input-referred PSRR at 1 kHz is at least 89.4 dB at tt, 66.9 dB at
-ss_cold and 95.2 dB at ff_hot over ten mismatch samples a corner (CI run of commit e4ba7d7). The channel rejects the
-supply by its symmetry, so the nominal channel reads near 108 dB at 1 kHz
-at tt and each sample's mismatch sets its figure. doc/model_psrr.png shows PSRR
-against frequency at code 8, nominal, from the records run.
+ss_cold and 95.2 dB at ff_hot over ten mismatch samples a corner (CI run
+of commit e4ba7d7). The channel rejects the supply by its symmetry, so the
+nominal channel reads near 108 dB at 1 kHz at tt and each sample's
+mismatch sets its figure. doc/model_psrr.png shows PSRR against frequency
+at code 8, nominal, from the records run.
 
 .. image:: model_psrr.png
 
@@ -359,8 +362,8 @@ against frequency at code 8, nominal, from the records run.
 --------
 
 Power at code 15 with the calibration idle and the clock stopped is
-14.65 uW at tt (power row, CI run of commit e4ba7d7). The table below splits it by
-the block whose vdd pin carries the current (power_split bench, on commit
+14.65 uW at tt (power row, CI run of commit e4ba7d7). The table below
+splits it by the block whose vdd pin carries the current (power_split bench, on commit
 c7fa5af, doc/records/power_split.txt). vptat's power is counted with the
 string, and the rest is the bench's own IL and Ib sources.
 
@@ -417,8 +420,8 @@ hold_fast           worst hold slack, fast                   at least 0      0.1
 ==================  =======================================  ==============  ==========
 
 The setup slack is set by the 50 ns bound on the asynchronous inputs comp
-and rst_n. The register-to-register paths have about 995 ns of slack at
-1 MHz.
+and rst_n. The worst register-to-register path has 995.5 ns of slack at
+1 MHz at the slow corner, and the reset recovery check 997.5 ns.
 
 11. Layout
 ----------
@@ -426,8 +429,9 @@ and rst_n. The register-to-register paths have about 995 ns of slack at
 The transconductor, the Ib DAC and the gain stage are drawn in Magic from
 the kit's device generators, common-centroid where a ratio matters. Each
 passes DRC, LVS and extraction in its own sign-off configuration (CI run
-of commit e4ba7d7), and the channel's benches simulate their extracted netlists. The
-table below gives their areas as the extraction reports them.
+of commit e4ba7d7), and the channel's benches simulate their extracted
+netlists. The table below gives their areas as the extraction reports
+them.
 
 ============  ===========================================  ============  ===========================
 Block         Contents                                     Area          Picture
@@ -459,7 +463,8 @@ Its defaults are the tt fit.
 
 The model bench fits the parameters at each corner from block runs of that
 corner alone and compares the model's gain with the transistors' .ac at all
-16 codes. The table below gives the worst difference (CI run of commit e4ba7d7).
+16 codes. The table below gives the worst difference (CI run of commit
+e4ba7d7).
 
 =======  ==============  ==========  ===================
 Corner   Worst error     At code     n (fitted)
@@ -477,10 +482,11 @@ ff_hot   0.094 dB        6           1.334
 
 Every row of the specification is met in the CI run of commit e4ba7d7,
 and signoff/pending lists nothing, so all four configurations end with
-SIGNOFF PASS. The planted faults are caught: a lost well contact in
-expo_gm by LVS, a missing compensation capacitor in the OTA's CMFB by
-pm_cmfb (4.18 deg), a wrong string tap by model_gain (1.71 dB) and a trial
-bit left set in the logic by logic_failures (1,543 failed checks).
+SIGNOFF PASS. The four planted faults are caught: well-tie contacts left
+out of expo_gm by LVS, OTA compensation capacitors drawn a tenth of their
+size by pm_cmfb (4.18 deg), a string tap wired to its neighbour's node by
+model_gain (1.71 dB), and a rejected trial bit that is never cleared by
+logic_failures (1,543 failed checks).
 
 The table below lists what the verification leaves out or holds with a
 thin margin.

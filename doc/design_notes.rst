@@ -758,3 +758,21 @@ extracted stage) read 16.07 dB at ff and 1.7 V against 15.85 to 16.19 dB.
    message, and Verilator's -G reaches only the top. The model bench
    declares the parameters on its own root module and fails when any value
    read back differs.
+
+10. Datasheet records
+---------------------
+
+10.1 Gain rises before the output clips
+   The compression bench (a 100 Hz tone rising in steps of 2, transistors,
+   DAC at code 32) found the gain at code 8 rising by 0.1 dB at 32 uV peak
+   and by 13.5 dB at 198 uV before it fell, where a compression was
+   expected. Above code 0 the stage's tail I0 exceeds the diodes' 2IL, so
+   the diode load runs out of current first and its logarithmic law
+   expands the gain. The measurement takes a change of either sign, and
+   the datasheet gives the level with its direction (review SR-7).
+
+10.2 Power split by vdd pin
+   The power_split bench puts an ammeter in each block's vdd pin inside the
+   channel. Its total at tt, 14.653 uW, equals the power row's, and the
+   rest after the blocks, 0.077 uW, is the bench's own 2 x 20 nA from vdd.
+

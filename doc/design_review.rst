@@ -353,7 +353,9 @@ records showed the findings below, in the same form.
      - Not fixed. The limit is the gm-ratio stage that the specification
        names, and no row bounds it. Degenerating the pair and the diodes
        in equal ratio would widen the range at the cost of the gain law's
-       accuracy. The datasheet gives the levels (section 6).
+       accuracy. The datasheet gives the levels (section 6). The model
+       keeps the small-signal law and clips only at the rails, so it does
+       not show this either.
      - compression bench, outside CI (doc/records/compression.txt)
    * - SR-8
      - Verilator 5.046 compiles the kit's Verilog cells but updates a
