@@ -100,12 +100,16 @@ units were enlarged) read up to 0.33 dB with two of eight outside, so its
 margin is thin (doc/design_notes.rst, 3.9). No row bounds the channel's
 linearity, and the datasheet's section 6 gives its compression levels.
 
-The last run of `.ci/run`, on commit e4ba7d7, took 1685 s (28.1 minutes)
-of wall time for `make test` on 8 cores, with 195.6 minutes of user and
-2.6 minutes of system CPU time. The channel's configuration took 1422 s
-for its rows and 155 s for its three faults. The run before the model,
-logic, reset and flow benches were added (commit ff0d3ef) took 1551 s on
-the same analog design, and every analog figure is unchanged.
+The figures above come from the run of `.ci/run` on commit e4ba7d7,
+which took 1685 s (28.1 minutes) of wall time for `make test` on 8 cores,
+with 195.6 minutes of user and 2.6 minutes of system CPU time. The
+channel's configuration took 1422 s for its rows and 155 s for its three
+faults. The last run, on commit 387d536 (the datasheet, its records and
+two record targets added), gave every figure the same in 1597 s (26.6
+minutes), with 186.2 minutes of user and 2.3 minutes of system CPU time.
+The run before the model, logic, reset and flow benches were added
+(commit ff0d3ef) took 1551 s on the same analog design, and every analog
+figure is unchanged.
 
 ## 2. Operation
 
