@@ -32,6 +32,19 @@ def _line(x, y, what):
     return float(solution[0]), float(solution[1])
 
 
+def _grid_minimum(residue, grid):
+    """The point of least residue: the best grid point, refined by ternary search between its neighbours."""
+    best = int(numpy.argmin([residue(point) for point in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    for _ in range(60):
+        third = (high - low) / 3
+        if residue(low + third) < residue(high - third):
+            high = high - third
+        else:
+            low = low + third
+    return (low + high) / 2
+
+
 # ------------------------------------------------------------------------------
 # Laws
 # ------------------------------------------------------------------------------
@@ -61,16 +74,7 @@ def exponential_law(volts, amps, what="exponential law"):
         slope, intercept = _line(shaped, logs, what)
         return float(numpy.sum((logs - intercept - slope * shaped) ** 2)), slope, intercept
 
-    grid = numpy.linspace(-3, 3, 601)
-    best = int(numpy.argmin([fitted(bend)[0] for bend in grid]))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    for _ in range(60):
-        third = (high - low) / 3
-        if fitted(low + third)[0] < fitted(high - third)[0]:
-            high = high - third
-        else:
-            low = low + third
-    bend = (low + high) / 2
+    bend = _grid_minimum(lambda point: fitted(point)[0], numpy.linspace(-3, 3, 601))
     _, slope, intercept = fitted(bend)
     return slope, bend, intercept
 
@@ -119,17 +123,7 @@ def stage_law(tails, gains, bench_il, what="stage law"):
         residue = float(numpy.sum((corrected - log_scale - power * ratio) ** 2))
         return residue, math.exp(log_scale), power
 
-    grid = numpy.linspace(math.log(10e-9), math.log(1.0), 401)
-    residues = [fitted(point)[0] for point in grid]
-    best = int(numpy.argmin(residues))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    for _ in range(60):
-        third = (high - low) / 3
-        if fitted(low + third)[0] < fitted(high - third)[0]:
-            high = high - third
-        else:
-            low = low + third
-    log_spec = (low + high) / 2
+    log_spec = _grid_minimum(lambda point: fitted(point)[0], numpy.linspace(math.log(10e-9), math.log(1.0), 401))
     _, scale, power = fitted(log_spec)
     return scale, power, math.exp(log_spec)
 
