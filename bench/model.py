@@ -195,14 +195,6 @@ def channel_deck(header_path, netlist):
 # ------------------------------------------------------------------------------
 # Reading the runs
 # ------------------------------------------------------------------------------
-def needed(log, names, deck):
-    found = ngspice.values(log)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ngspice.SimulationError(f"the {deck} deck printed no {', '.join(missing)}")
-    return found
-
-
 def pairs(path, count):
     """The columns of a wrdata file of count vectors, with each vector's scale column dropped."""
     columns = data.columns(path, 2 * count)
@@ -223,7 +215,7 @@ def fit_parameters(folder, temp_c, logs):
     found, figures = {}, {}
 
     # String: the design's linear law with a fitted scale and offset
-    taps = needed(logs["taps"], [f"tap_c{code:02d}" for code in CODES] + ["vptat"], "taps")
+    taps = ngspice.needed(logs["taps"], [f"tap_c{code:02d}" for code in CODES] + ["vptat"], "taps")
     law = [(BELOW + code) / UNITS * taps["vptat"] for code in CODES]
     found["VP_SCALE"], found["VP_OFFSET"] = modelfit.linear_law(law, [taps[f"tap_c{code:02d}"] for code in CODES],
                                                                  "tap voltages")
@@ -233,7 +225,7 @@ def fit_parameters(folder, temp_c, logs):
     slope, bend, intercept = modelfit.exponential_law(volts, amps, "I0 against VP")
     found["N"] = modelfit.slope_factor(slope, ut)
     found["N_BEND"] = bend
-    dac = needed(logs["expo"], [f"i0_dac{code:02d}" for code in DAC_CODES], "expo")
+    dac = ngspice.needed(logs["expo"], [f"i0_dac{code:02d}" for code in DAC_CODES], "expo")
     exponent, _ = modelfit.power_law([32 + code for code in DAC_CODES], [dac[f"i0_dac{code:02d}"] for code in DAC_CODES],
                                      "I0 against the DAC code")
     if exponent >= 0:
@@ -243,8 +235,8 @@ def fit_parameters(folder, temp_c, logs):
     found["I_SCALE"] = math.exp(intercept) / (BENCH_IL * (BENCH_IL / ib_dac) ** (1 / found["N_DAC"]))
 
     # Gain stage: gain law and output pole against the tail, servo
-    stage = needed(logs["stage"], [f"{name}_{index}" for index in range(len(STAGE_CODES)) for name in ("stage_i0", "dtail")],
-                   "stage")
+    stage = ngspice.needed(logs["stage"], [f"{name}_{index}" for index in range(len(STAGE_CODES))
+                                           for name in ("stage_i0", "dtail")], "stage")
     tails, gains, poles, sweeps = [], [], [], []
     for index in range(len(STAGE_CODES)):
         frequencies, gain = pairs(Path(folder) / f"model_stage_{index}.txt", 1)
@@ -266,7 +258,7 @@ def fit_parameters(folder, temp_c, logs):
     frequencies, gain = pairs(Path(folder) / "model_ccia_ac.txt", 1)
     found["F_HIGHPASS"], figures["ccia_upper_hz"] = modelfit.band_edges(frequencies, gain, SIGNAL_HZ,
                                                                       "input amplifier band")
-    ccia = needed(logs["ccia"], ["ota_100_re", "ota_100_im", "g_pseudo_p", "g_pseudo_n"], "ccia")
+    ccia = ngspice.needed(logs["ccia"], ["ota_100_re", "ota_100_im", "g_pseudo_p", "g_pseudo_n"], "ccia")
     open_loop, found["F_OTA"] = modelfit.single_pole(SIGNAL_HZ, ccia["ota_100_re"], ccia["ota_100_im"], "OTA gain")
     found["A0_DB"] = 20 * math.log10(open_loop)
     closed = 10 ** (float(log_interp(SIGNAL_HZ, frequencies, gain)) / 20)
@@ -415,12 +407,12 @@ def measure(header_path, netlist, folder, temp_c, vdd):
     vptat = 0.25 * (temp_c + 273.15) / T_REF
     tap8 = vptat * (BELOW + 8) / UNITS
     logs = {"ccia": ngspice.run(folder, "model_ccia", ccia_deck(header_path, netlist))}
-    level = needed(logs["ccia"], ["ccia_out_cm"], "ccia")["ccia_out_cm"]
+    level = ngspice.needed(logs["ccia"], ["ccia_out_cm"], "ccia")["ccia_out_cm"]
     logs["taps"] = ngspice.run(folder, "model_taps", taps_deck(header_path, netlist))
     logs["expo"] = ngspice.run(folder, "model_expo", expo_deck(header_path, netlist, tap8, level))
     logs["stage"] = ngspice.run(folder, "model_stage", stage_deck(header_path, netlist, level, vptat))
     logs["channel"] = ngspice.run(folder, "model_channel", channel_deck(header_path, netlist))
-    channel = needed(logs["channel"], [f"channel_c{code:02d}" for code in CODES], "channel")
+    channel = ngspice.needed(logs["channel"], [f"channel_c{code:02d}" for code in CODES], "channel")
     parameters, figures, vptat = fit_parameters(folder, temp_c, logs)
     model = model_gains(folder, parameters, vdd, vptat)
     return parameters, figures, model, [channel[f"channel_c{code:02d}"] for code in CODES]

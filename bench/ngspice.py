@@ -158,3 +158,13 @@ def values(log):
     for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log):
         found[name.lower()] = float(number)
     return found
+
+
+def needed(log, names, deck):
+    """The values of a log, failing unless it printed every one of names."""
+    found = values(log)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the {deck} deck printed no {', '.join(missing)}")
+    return found
+

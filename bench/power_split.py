@@ -55,11 +55,8 @@ def deck(header_path, netlist):
 def main():
     try:
         header_path, netlist, folder = ngspice.environment()
-        found = ngspice.values(ngspice.run(folder, "power_split", deck(header_path, netlist)))
         needed = ["total_uw"] + [f"{block[1:]}_uw" for block in BLOCKS]
-        missing = [name for name in needed if name not in found]
-        if missing:
-            raise ngspice.SimulationError(f"the deck printed no {', '.join(missing)}")
+        found = ngspice.needed(ngspice.run(folder, "power_split", deck(header_path, netlist)), needed, "power_split")
     except ngspice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

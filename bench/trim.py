@@ -108,16 +108,11 @@ def trial_edges():
 def main():
     try:
         header_path, netlist, folder = ngspice.environment()
-        search = ngspice.values(ngspice.run(folder, "search", search_deck(header_path, netlist)))
         needed = ["cal_cycles", "ib_code", "reset_code", "cal_err", "i0_held_na"] + [f"edge_b{bit}" for bit in range(BITS - 1)]
-        missing = [name for name in needed if name not in search]
-        if missing:
-            raise ngspice.SimulationError(f"the search deck printed no {', '.join(missing)}")
+        search = ngspice.needed(ngspice.run(folder, "search", search_deck(header_path, netlist)), needed, "search")
         code = int(search["ib_code"])
-        held = ngspice.values(ngspice.run(folder, "hold", hold_deck(header_path, netlist, code)))
-        missing = [name for name in ("gain_db", "untrimmed_gain_db", "i0_held_na", "ota_dc_mv") if name not in held]
-        if missing:
-            raise ngspice.SimulationError(f"the hold deck printed no {', '.join(missing)}")
+        held = ngspice.needed(ngspice.run(folder, "hold", hold_deck(header_path, netlist, code)),
+                              ["gain_db", "untrimmed_gain_db", "i0_held_na", "ota_dc_mv"], "hold")
     except ngspice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
