@@ -35,49 +35,27 @@ def finish(plot, axes, source, path):
     pyplot.close(plot)
 
 
-def gain(records, out):
-    plot, axes = figure("Gain against code at 100 Hz, DAC at code 32")
+# Each picture: record kind, title, axis scale, x label, y label, y scale
+PICTURES = [
+    ("gain", "Gain against code at 100 Hz, DAC at code 32", "linear", "gain_code", "gain (dB)", 1),
+    ("expo", "I0 against the tap voltage, DAC at code 32", "semilogy", "VP (V)", "I0 (A)", 1),
+    ("noise", "Input-referred noise at code 15", "loglog", "frequency (Hz)", "density (nV/rtHz)", 1e9),
+    ("psrr", "Input-referred supply rejection at code 8", "semilogx", "frequency (Hz)", "PSRR (dB)", 1),
+]
+
+
+def comparison(records, out, kind, title, scale, xlabel, ylabel, factor):
+    """The model as lines and the transistors as dots, one colour a corner."""
+    plot, axes = figure(title)
+    draw = axes.plot if scale == "linear" else getattr(axes, scale)
     for corner in CORNERS:
-        _, (codes, model, transistors), source = read(records, "gain", corner)
-        axes.plot(codes, model, "-", color=COLOURS[corner], label=f"model, {corner}")
-        axes.plot(codes, transistors, "o", color=COLOURS[corner], markersize=3, label=f"transistors, {corner}")
-    axes.set_xlabel("gain_code")
-    axes.set_ylabel("gain (dB)")
-    finish(plot, axes, source, out / "model_gain.png")
-
-
-def expo(records, out):
-    plot, axes = figure("I0 against the tap voltage, DAC at code 32")
-    for corner in CORNERS:
-        _, (volts, model, transistors), source = read(records, "expo", corner)
-        axes.semilogy(volts, model, "-", color=COLOURS[corner], label=f"model, {corner}")
-        axes.semilogy(volts, transistors, "o", color=COLOURS[corner], markersize=3, label=f"transistors, {corner}")
-    axes.set_xlabel("VP (V)")
-    axes.set_ylabel("I0 (A)")
-    finish(plot, axes, source, out / "model_expo.png")
-
-
-def noise(records, out):
-    plot, axes = figure("Input-referred noise at code 15")
-    for corner in CORNERS:
-        _, (frequencies, model, transistors), source = read(records, "noise", corner)
-        axes.loglog(frequencies, [1e9 * value for value in model], "-", color=COLOURS[corner], label=f"model, {corner}")
-        axes.loglog(frequencies, [1e9 * value for value in transistors], "o", color=COLOURS[corner], markersize=3,
-                    label=f"transistors, {corner}")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("density (nV/rtHz)")
-    finish(plot, axes, source, out / "model_noise.png")
-
-
-def psrr(records, out):
-    plot, axes = figure("Input-referred supply rejection at code 8")
-    for corner in CORNERS:
-        _, (frequencies, model, transistors), source = read(records, "psrr", corner)
-        axes.semilogx(frequencies, model, "-", color=COLOURS[corner], label=f"model, {corner}")
-        axes.semilogx(frequencies, transistors, "o", color=COLOURS[corner], markersize=3, label=f"transistors, {corner}")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    finish(plot, axes, source, out / "model_psrr.png")
+        _, (x, model, transistors), source = read(records, kind, corner)
+        draw(x, [factor * value for value in model], "-", color=COLOURS[corner], label=f"model, {corner}")
+        draw(x, [factor * value for value in transistors], "o", color=COLOURS[corner], markersize=3,
+             label=f"transistors, {corner}")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    finish(plot, axes, source, out / f"model_{kind}.png")
 
 
 def main(argv=None):
@@ -86,8 +64,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args(argv)
     try:
-        for draw in (gain, expo, noise, psrr):
-            draw(arguments.records, arguments.out)
+        for picture in PICTURES:
+            comparison(arguments.records, arguments.out, *picture)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
