@@ -313,7 +313,8 @@ the same form.
        CI took 32.4 minutes, and step caps on the startup and trim
        transients brought it to 25.1 to 25.9 minutes. With the model,
        logic, reset and flow benches and two more faults it took 28.1
-       minutes on commit e4ba7d7 and 26.6 minutes on 387d536.
+       minutes on commit e4ba7d7, 26.6 minutes on 387d536 and 27.4
+       minutes on bcdf30a.
      - CI wall and CPU time in the README
    * - SR-6
      - At tt mismatch sample 6, gain code 9, the span bench found no

@@ -104,9 +104,12 @@ The figures above come from the run of `.ci/run` on commit e4ba7d7,
 which took 1685 s (28.1 minutes) of wall time for `make test` on 8 cores,
 with 195.6 minutes of user and 2.6 minutes of system CPU time. The
 channel's configuration took 1422 s for its rows and 155 s for its three
-faults. The last run, on commit 387d536 (the datasheet, its records and
-two record targets added), gave every figure the same in 1597 s (26.6
-minutes), with 186.2 minutes of user and 2.3 minutes of system CPU time.
+faults. A run on commit 387d536 (the datasheet, its records and two
+record targets added) gave every figure the same in 1597 s (26.6
+minutes), and the last run, on commit bcdf30a (three refactors of the
+model fits, the deck checks and the record pictures, with the same
+outputs), gave every figure the same again in 1641 s (27.4 minutes), with
+183.8 minutes of user and 2.2 minutes of system CPU time.
 The run before the model, logic, reset and flow benches were added
 (commit ff0d3ef) took 1551 s on the same analog design, and every analog
 figure is unchanged.
