@@ -51,13 +51,22 @@ done                  out        Calibration finished
 cal_err               out        Calibration ended at a rail of the DAC
 ====================  =========  ===========================================================
 
+The outputs must carry 2 pF each, because a lighter load leaves the gain
+stage's common-mode loop below the 45 deg of pm_cmfb.
+
 3. Operation
 ------------
 
 3.1 Power-up and reset
    rst_n must stay low for at least 100 us after vdd, il, ib and vptat are
-   valid, so that every bias and loop has settled before the search starts
-   (the startup row allows 100 us for every loop after a 10 us supply ramp).
+   valid, so that every loop has settled before the search starts (the
+   startup row allows 100 us for every loop after a 10 us supply ramp).
+   The startup row holds with the electrodes' common mode rising with vdd.
+   With the electrodes already at 0.9 V when vdd rises, the settle switches
+   must charge the input amplifier's inputs, and at ss_cold its output
+   common mode settles later than 100 us. The pseudo-resistors' gate biases
+   settle far more slowly than 100 us, and the band of section 8 holds only
+   once they have.
    While rst_n is low the logic holds gain code 8 and DAC code 32, keeps
    settle high, which shorts the pseudo-resistors and puts the DC servo in
    its fast mode, and keeps the comparator's steering off. rst_n clears the
@@ -217,7 +226,8 @@ greatest value over the samples.
      - 75.0, 64.5, 93.7 deg
      - 89.6, 61.0, 80.7 deg
      - drawn core
-   * - startup, every loop after a 10 us supply ramp
+   * - startup, every loop after a 10 us supply ramp, electrodes rising
+       with vdd
      - at most 100 us
      - 67.8 us
      - 75.4 us

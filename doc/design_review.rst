@@ -385,4 +385,11 @@ records showed the findings below, in the same form.
        and n^2 may grow with VP. The worst error is 0.03 to 0.09 dB
        (design notes 9).
      - model (model_gain) at three corners, string_tap fault
+   * - SR-11
+     - The documents allowed outputs below 2 pF, which fail pm_cmfb,
+       claimed every bias settled in 100 us, and omitted the electrodes'
+       state at power-up.
+     - minor
+     - Datasheet 2, 3.1 and README 2 corrected.
+     - reading; no bench runs these cases
 

@@ -121,7 +121,7 @@ The channel's ports are listed below. Logic levels are 0 and vdd.
 | Port | Direction | Function |
 |---|---|---|
 | inp, inn | in | Electrode inputs, AC coupled through Cin, biased near 0.9 V by the electrodes |
-| outp, outn | out | Differential output, common mode near 1.04 V, up to 2 pF each |
+| outp, outn | out | Differential output, common mode near 1.04 V, 2 pF each |
 | il, ib | in | 20 nA bias currents into the pins |
 | vptat | in | PTAT reference, 0.25 V at 300.15 K |
 | clk | in | 1 MHz calibration clock, which may stop after done |
@@ -130,7 +130,11 @@ The channel's ports are listed below. Logic levels are 0 and vdd.
 | done, cal_err | out | Calibration finished, and finished at a rail of the DAC |
 
 After power-up, rst_n must stay low for at least 100 us after vdd, il and ib
-are valid, so that every bias and loop has settled before the search starts.
+are valid, so that every loop has settled before the search starts.
+The startup row holds with the electrodes' common mode rising with vdd, and
+with the electrodes already at 0.9 V when vdd rises the input amplifier's
+output common mode settles later than 100 us at ss_cold (datasheet section
+3.1).
 rst_n is released through a two-flop synchroniser, so the logic leaves
 reset on the second clock edge after rst_n rises. It then holds code 8, runs
 an 8-clock warm-up slot and decides the six DAC bits in 8 clocks each, and
