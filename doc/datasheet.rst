@@ -130,8 +130,8 @@ The table below gives every row of the specification at the three sign-off
 corners: tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and
 capacitors high) and ff_hot (fast, 1.9 V, 70 C, both low). Every figure
 comes from one CI run (.ci/run on a clean clone of commit e4ba7d7, make
-test). Later runs on commits 387d536 and bcdf30a gave every figure the
-same. The
+test). Later runs on commits 387d536, bcdf30a and 2d667ab gave every
+figure the same. The
 channel's benches simulate expo_gm, ib_dac and gain_stage from
 their extracted layouts (capacitance only) and the other blocks as
 schematics with estimated wire loads. Rows with

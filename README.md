@@ -106,10 +106,14 @@ with 195.6 minutes of user and 2.6 minutes of system CPU time. The
 channel's configuration took 1422 s for its rows and 155 s for its three
 faults. A run on commit 387d536 (the datasheet, its records and two
 record targets added) gave every figure the same in 1597 s (26.6
-minutes), and the last run, on commit bcdf30a (three refactors of the
-model fits, the deck checks and the record pictures, with the same
-outputs), gave every figure the same again in 1641 s (27.4 minutes), with
-183.8 minutes of user and 2.2 minutes of system CPU time.
+minutes), and a run on commit bcdf30a (three refactors of the model
+fits, the deck checks and the record pictures, with the same outputs)
+gave every figure the same again in 1641 s (27.4 minutes), with 183.8
+minutes of user and 2.2 minutes of system CPU time. The last run, on
+commit 2d667ab (README.md and doc/ only), gave every figure the same in
+850 s (14.2 minutes), with 95.6 minutes of user and 2.6 minutes of system
+CPU time; why it took about half the time of the runs before was not
+analysed.
 The run before the model, logic, reset and flow benches were added
 (commit ff0d3ef) took 1551 s on the same analog design, and every analog
 figure is unchanged.
